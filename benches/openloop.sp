@@ -1,0 +1,28 @@
+* SNIP open loop: regulation off, no load, no divider
+.include ../cells/snip_core.spice
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_pin 0.5
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vref vref_src 0 0.75
+rref vref_src vref 100
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
+ren en_src en 1k
+vreg reg_src 0 0
+rreg reg_src reg 1k
+
+* the comparator input sits at the reference, since no divider is fitted
+rfb vref fb 1k
+xcore vdd_pin 0 clk vref en reg fb vout snip_core
+cload vout 0 50p
+
+* start near the open-loop output
+.ic v(vout)=4.55 v(xcore.mid1)=2.35 v(xcore.mid2)=3.45
+
+.options interp
+.control
+tran 50p 3u 0
+write run.raw
+.endc
+.end

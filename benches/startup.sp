@@ -1,0 +1,28 @@
+* SNIP start-up from every node at zero, 10 uA and 50 pF at the output
+.include ../cells/snip_top.spice
+
+* the supply ramps up in 20 ns and the pump is enabled 100 ns later
+vsupply vdd_src 0 pwl(0 0 20n {vdd})
+rsupply vdd_src vdd_pin 0.5
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vref vref_src 0 pwl(0 0 20n 0.75)
+rref vref_src vref 100
+ven en_src 0 pwl(0 0 120n 0 120.2n {vdd})
+ren en_src en 1k
+vreg reg_src 0 pwl(0 0 20n {vdd})
+rreg reg_src reg 1k
+
+xtop vdd_pin 0 clk vref en reg vout snip_top
+
+* The load resistor draws 10 uA at 3.0 V; an ideal current source would pull
+* the output below ground before the pump starts.
+rload vout 0 300k
+cload vout 0 50p
+
+.options interp
+.control
+tran 50p 7u 0 uic
+write run.raw
+.endc
+.end

@@ -1,0 +1,30 @@
+* SNIP core: clock generator, three pump stages, comparator and controller
+.include ../build/ctrl/snip_ctrl.spice
+
+.subckt snip_core vdd vss clk vref en reg fb vout
+xclkgen vdd vss clk run ck pa pb pc pd pz snip_clkgen
+
+* pump
+xstage1 vdd mid1 pa pb pc pd pz vss snip_stage
+xstage2 mid1 mid2 pa pb pc pd pz vss snip_stage
+xstage3 mid2 vout pa pb pc pd pz vss snip_stage
+
+* regulation
+xcomparator vdd vss ck fb vref above snip_comparator
+xctrl vdd vss ck en reg above run snip_ctrl
+
+* estimated wire loads
+* The phase lines run past all six flying capacitors, about 300 um each.
+xwpa pa vss cparasitic c=40f
+xwpb pb vss cparasitic c=40f
+xwpc pc vss cparasitic c=25f
+xwpd pd vss cparasitic c=25f
+xwpz pz vss cparasitic c=25f
+xwm1 mid1 vss cparasitic c=15f
+xwm2 mid2 vss cparasitic c=15f
+xwout vout vss cparasitic c=15f
+xwfb fb vss cparasitic c=5f
+xwrun run vss cparasitic c=3f
+xwab above vss cparasitic c=3f
+xwck ck vss cparasitic c=10f
+.ends snip_core

@@ -1,0 +1,178 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_raw(path, time, waves, binary=True):
+    names = ["time", *waves]
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in waves]
+    labels = ["time"] + [name if name.startswith("i(") else f"v({name})" for name in waves]
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    header += [f"\t{index}\t{label}\t{kind}" for index, (label, kind) in enumerate(zip(labels, kinds))]
+    table = np.column_stack([time, *waves.values()])
+    if binary:
+        Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    else:
+        rows = [f" {row}\t" + "\n\t".join(f"{value:.15e}" for value in values) for row, values in enumerate(table)]
+        Path(path).write_text("\n".join(header) + "\nValues:\n" + "\n".join(rows) + "\n")
+
+
+# raw files
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    time = np.linspace(0, 1e-6, 101)
+    write_raw(tmp_path / "run.raw", time, {"vout": 3 + time * 1e5, "i(vsupply)": -np.ones(101) * 1e-4}, binary)
+    read_time, waves = measure.read_raw(tmp_path / "run.raw")
+    assert np.allclose(read_time, time)
+    assert waves["vout"][-1] == pytest.approx(3.1)
+    assert waves["i(vsupply)"][0] == pytest.approx(-1e-4)
+
+
+def test_cut_raw_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    write_raw(tmp_path / "run.raw", time, {"vout": time})
+    blob = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "run.raw").write_bytes(blob[:-80])
+    with pytest.raises(measure.MeasureError, match="cut short"):
+        measure.read_raw(tmp_path / "run.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "run.raw").write_text("Title: nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "run.raw")
+
+
+# netlist
+
+def test_devices_are_found_through_levels():
+    devices = dict(measure.mos_devices(CASES / "pairs_top.sp"))
+    assert sorted(devices) == ["xtop.xinv.xmn", "xtop.xinv.xmp", "xtop.xm3"]
+    assert devices["xtop.xm3"] == {"d": "out", "g": "xtop.mid", "s": "vdd", "b": "vdd"}
+    assert devices["xtop.xinv.xmn"] == {"d": "out", "g": "xtop.mid", "s": "0", "b": "0"}
+
+
+def test_netlist_without_mos_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* empty\nr1 a 0 1k\n.end\n")
+    with pytest.raises(measure.MeasureError, match="no MOS"):
+        measure.mos_devices(tmp_path / "deck.sp")
+
+
+# figures
+
+def test_mean_of_uneven_samples():
+    time = np.array([0, 1, 1.5, 4.0])
+    values = np.array([0, 1, 1.5, 4.0])
+    assert measure.mean(time, values, measure.window(time, 0)) == pytest.approx(2.0)
+
+
+def test_mean_ignores_whole_periods_of_ripple():
+    time = np.linspace(0, 4e-6, 4001)
+    vout = 3.0 + 0.05 * np.sin(2 * np.pi * time / 1e-6)
+    assert measure.mean(time, vout, measure.window(time, 0)) == pytest.approx(3.0, abs=1e-6)
+    assert measure.peak_to_peak(vout, measure.window(time, 0)) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_window_before_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window(np.linspace(0, 1e-6, 11), 2e-6)
+
+
+def pair_case(first, second):
+    time = np.linspace(0, 1e-6, 11)
+    waves = {"a": np.zeros(11), "b": np.zeros(11), "c": np.zeros(11)}
+    waves["a"][3] = first
+    waves["b"][7] = second
+    devices = [("xone", {"d": "a", "g": "c", "s": "0", "b": "0"}),
+               ("xtwo", {"d": "c", "g": "c", "s": "b", "b": "c"})]
+    return measure.pair_max(devices, time, waves, measure.window(time, 0))
+
+
+def test_pair_picks_the_larger_in_either_order():
+    volts, device, pair, instant = pair_case(1.3, -1.6)
+    assert (volts, device, instant) == (pytest.approx(1.6), "xtwo", pytest.approx(0.7e-6))
+    assert pair in ("gs", "ds", "sb")
+    volts, device, pair, instant = pair_case(1.6, 1.3)
+    assert (volts, device, instant) == (pytest.approx(1.6), "xone", pytest.approx(0.3e-6))
+    assert pair in ("dg", "ds", "db")
+
+
+def test_pair_with_a_missing_node_fails():
+    time = np.linspace(0, 1e-6, 11)
+    devices = [("xone", {"d": "a", "g": "nowhere", "s": "0", "b": "0"})]
+    with pytest.raises(measure.MeasureError, match="lacks"):
+        measure.pair_max(devices, time, {"a": np.zeros(11)}, measure.window(time, 0))
+
+
+def pulses(starts, width=20e-9, step=1e-10, stop=1e-6):
+    time = np.arange(0, stop, step)
+    phase = np.zeros_like(time)
+    for start in starts:
+        phase[(time >= start) & (time < start + width)] = 1.2
+    return time, phase
+
+
+def test_bursts_count_consecutive_cycles():
+    starts = [100e-9, 300e-9, 350e-9, 400e-9, 600e-9, 650e-9]
+    time, phase = pulses(starts)
+    assert measure.bursts(time, phase, 1.2, 50e-9) == [1, 3, 2]
+
+
+def run_bench(tmp_path, bench, time, waves, *extra):
+    write_raw(tmp_path / "run.raw", time, waves)
+    (tmp_path / "run.sp").write_text((CASES / "pairs_top.sp").read_text())
+    (tmp_path / "pairs_cells.spice").write_text((CASES / "pairs_cells.spice").read_text())
+    return measure.main([bench, "--dir", str(tmp_path), *extra])
+
+
+def test_regulation_figures(tmp_path, capsys):
+    time, phase = pulses([100e-9, 150e-9, 400e-9], stop=1e-6)
+    count = time.size
+    waves = {"vout": 3.0 + 0.02 * np.sin(2 * np.pi * time / 0.5e-6), "vdd_pin": np.full(count, 1.2),
+             "vdd_src": np.full(count, 1.2), "i(vsupply)": np.full(count, -100e-6),
+             "i(vdivider)": np.full(count, 0.75e-6), "xcore.pa": phase,
+             "out": np.full(count, 1.0), "xtop.mid": np.full(count, -0.4), "vdd": np.full(count, 1.2)}
+    assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["vout_mean_v"]) == pytest.approx(3.0, abs=1e-4)
+    assert float(printed["ripple_mv"]) == pytest.approx(40, rel=1e-3)
+    assert float(printed["pin_uw"]) == pytest.approx(120, rel=1e-6)
+    assert float(printed["efficiency_pct"]) == pytest.approx(25, rel=1e-3)
+    assert float(printed["idiv_ua"]) == pytest.approx(0.75, rel=1e-6)
+    assert float(printed["burst_cycles_max"]) == 2
+    assert float(printed["vpair_max_v"]) == pytest.approx(1.6)
+
+
+def test_startup_time_is_the_first_skipped_cycle(tmp_path, capsys):
+    starts = [50e-9 * k for k in range(1, 12)] + [700e-9, 850e-9]
+    time, phase = pulses(starts, stop=1e-6)
+    count = time.size
+    waves = {"vout": np.clip(time / 500e-9 * 3.0, 0, 3.05), "vdd_pin": np.full(count, 1.2), "xtop.xcore.pa": phase,
+             "out": np.zeros(count), "xtop.mid": np.zeros(count), "vdd": np.full(count, 1.2)}
+    assert run_bench(tmp_path, "startup", time, waves, "--phase", "xtop.xcore.pa") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 2.85 V is reached at 475 ns; pulses follow at 500, 550 ns, and the one due at 600 ns is skipped
+    assert float(printed["t_reg_us"]) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_missing_raw_fails(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text((CASES / "pairs_top.sp").read_text())
+    assert measure.main(["openloop", "--dir", str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
+
+
+def test_missing_supply_current_fails(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    waves = {"vout": np.full(101, 3.0), "vdd_pin": np.full(101, 1.2), "out": np.zeros(101),
+             "xtop.mid": np.zeros(101), "vdd": np.full(101, 1.2)}
+    assert run_bench(tmp_path, "regulation", time, waves) == 1
+    assert "Error: the raw file has no" in capsys.readouterr().out
