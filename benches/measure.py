@@ -201,8 +201,14 @@ def bursts(time, phase, high, period):
     return lengths + [count]
 
 
+def reverse_charge(time, drain, source, channel, mask):
+    """Charge through a switch while its drain stands above its source, which is the wrong way for an input switch."""
+    wrong = np.abs(channel) * (drain > source)
+    return float(np.trapezoid(wrong[mask], time[mask]))
+
+
 def current(waves, source):
-    for name in (f"i({source})", f"{source}#branch"):
+    for name in (f"i({source})", f"{source}#branch", source):
         if name in waves:
             return waves[name]
     raise MeasureError(f"the raw file has no current of {source}")
@@ -233,6 +239,9 @@ def regulation(time, waves, devices, args):
     lengths = bursts(time[mask], voltage(waves, args.phase)[mask], float(vdd[mask].mean()), args.period)
     figures["burst_cycles_max"] = max(lengths, default=0)
     figures["bursts"] = len(lengths)
+    reverse = reverse_charge(time, voltage(waves, args.reverse_x), voltage(waves, args.reverse_in),
+                             current(waves, args.reverse_device), mask)
+    figures["mi_reverse_fc_per_cycle"] = 1e15 * reverse / max(1, sum(lengths))
     return figures, mask
 
 
@@ -274,6 +283,9 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=10e-6, help="load current, A")
     parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--phase", default="xcore.pa", help="node of phase A, whose pulses count the pump's cycles")
+    parser.add_argument("--reverse-device", default="@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]")
+    parser.add_argument("--reverse-x", default="xcore.xstage2.x_a")
+    parser.add_argument("--reverse-in", default="xcore.mid1")
     parser.add_argument("--band-low", type=float, default=2.85, help="lower edge of the regulation band, V")
     args = parser.parse_args(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", "."))

@@ -27,6 +27,7 @@ cload vout 0 50p
 
 .options interp
 .control
+save all @n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]
 tran 50p 4u 0
 write run.raw
 .endc

@@ -51,7 +51,7 @@ rpb3 pb_src pb3 20
 xs3 in3 out3 pa3 pb3 pc pd pz 0 snip_stage
 
 .control
-save v(pa0) v(in0) v(in1) v(in2) v(in3) i(vqa0) i(vout0) i(vout1) i(vout2) i(vout3)
+save @n.xs0.xmi_a.nsg13_lv_pmos[ids] @n.xs1.xmi_a.nsg13_lv_pmos[ids] v(pa0) v(in0) v(in1) v(in2) v(in3) i(vqa0) i(vout0) i(vout1) i(vout2) i(vout3)
 save v(xs0.x_a) v(xs0.c_a) v(xs0.g_a) v(xs0.z_a)
 save v(xs1.x_a) v(xs1.c_a) v(xs1.g_a) v(xs1.z_a)
 save v(xs2.x_a) v(xs2.c_a) v(xs2.g_a) v(xs2.z_a)
@@ -67,6 +67,15 @@ meas tran q_edge integ i(vqa0) from=101.4n to=104.8n
 let parasitic_pct = 100*((pa_after-pa_before)/(x_after-x_before)-1)
 let charge_per_edge_fc = 1e15*q_edge
 print parasitic_pct charge_per_edge_fc
+
+* charge that Mi lets back from x to in in one cycle, at e = 0 and 0.3 V
+let back_e0 = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0))
+let back_e03 = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1))
+meas tran q_back_e0 integ back_e0 from=100n to=150n
+meas tran q_back_e03 integ back_e03 from=100n to=150n
+let mi_reverse_e0_fc = 1e15*q_back_e0
+let mi_reverse_e03_fc = 1e15*q_back_e03
+print mi_reverse_e0_fc mi_reverse_e03_fc
 
 * e = 0 V
 let mo_e0 = v(xs0.x_a)-v(xs0.c_a)

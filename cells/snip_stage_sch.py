@@ -30,15 +30,15 @@ BRANCH = [
     # input switch
     ("Mi", "sg13_lv_pmos", {"d": "x", "g": "g", "s": "in", "b": "wi"}, {"w": "6u", "l": "0.13u", "ng": "2"},
      "same drive as Mo"),
-    ("Mp", "sg13_lv_pmos", {"d": "g", "g": "in", "s": "x", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
-     "holds g at x while x is high; small, since g rides on x"),
+    ("Mp", "sg13_lv_pmos", {"d": "g", "g": "in", "s": "x", "b": "wi"}, {"w": "2u", "l": "0.13u", "ng": "1"},
+     "pulls g up with x on the rising edge; at 0.5 um Mi conducted back 140 fC a cycle"),
     ("Mq", "sg13_lv_pmos", {"d": "g", "g": "z", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
      "presets g to in in the dead time"),
     ("Cg", "cap_cmim", {"plus": "g", "minus": "{gpush}"}, {"w": "5.2u", "l": "5.2u"},
      "40 fF, pushes g down by about 0.7 VDD"),
 
     # per-branch z
-    ("Mzh", "sg13_lv_pmos", {"d": "z", "g": "in", "s": "x", "b": "wi"}, {"w": "0.3u", "l": "0.13u", "ng": "1"},
+    ("Mzh", "sg13_lv_pmos", {"d": "z", "g": "in", "s": "x", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
      "holds z at x while x is high, so Mq stays off then"),
     ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.13u", "ng": "1"},
      "clamps z one threshold below in"),
