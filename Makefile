@@ -1,0 +1,45 @@
+# SNIP build and checks
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all netlists check test signoff sim tools plots clean
+
+all: netlists ctrl
+
+include flow/ctrl.mk
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
+	@for tool in ngspice xschem yosys iverilog signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "$$tool not found on PATH" >&2; exit 1; }; done
+
+# stage schematic
+netlists: build/cells/snip_stage.spice
+
+build/cells/snip_stage.spice: cells/snip_stage.sch cells/snip_stage.sym | tools
+	@test -f "$(XSCHEMRC)" || { echo "the kit's xschemrc is missing: $(XSCHEMRC)" >&2; exit 1; }
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The schematic is generated from the device table in snip_stage_sch.py.
+cells/snip_stage.sch cells/snip_stage.sym: cells/snip_stage_sch.py
+	python3 $<
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: all test signoff
+
+sim: all
+	signoff sim signoff/snip.toml regulation --corner $(CORNER) --out build/sim
+
+clean:
+	rm -rf build
