@@ -18,11 +18,13 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 cload vout 0 50p
 
 * start near the open-loop output
-.ic v(vout)=4.55 v(xcore.mid1)=2.35 v(xcore.mid2)=3.45
+.ic v(vout)=4.66 v(xcore.mid1)=2.44 v(xcore.mid2)=3.62
 
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
+* the stage nodes drifted by 90 mV and the supply current changed sign.
 .options interp
 .control
-tran 50p 3u 0
+tran 0.1n 2.5u 0 0.1n
 write run.raw
 .endc
 .end

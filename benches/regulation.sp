@@ -25,10 +25,12 @@ cload vout 0 50p
 * start near the regulated state
 .ic v(vout)=3.0 v(xcore.mid1)=1.85 v(xcore.mid2)=2.45 v(fb)=0.75
 
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
+* the stage nodes drifted by 90 mV and the supply current changed sign.
 .options interp
 .control
 save all @n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]
-tran 50p 4u 0
+tran 0.1n 3u 0 0.1n
 write run.raw
 .endc
 .end

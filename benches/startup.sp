@@ -20,9 +20,11 @@ xtop vdd_pin 0 clk vref en reg vout snip_top
 rload vout 0 300k
 cload vout 0 50p
 
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
+* the stage nodes drifted by 90 mV and the supply current changed sign.
 .options interp
 .control
-tran 50p 7u 0 uic
+tran 0.1n 6.5u 0 0.1n uic
 write run.raw
 .endc
 .end

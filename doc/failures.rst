@@ -11,3 +11,13 @@ from x to ``in`` at e = 0. On the rising edge of the phase, x climbs faster than
 pull ``g`` (about 55 fF with its aux capacitor) after it, so ``Mi`` sees a gate one supply
 below its source for about a nanosecond. ``Mp`` went to 2 um and ``Mzh`` to 1 um, which cut
 the back charge to 97 fC at e = 0 and 7 fC at e = 0.3 V (stage bench, tt).
+
+Charge lost with long time steps
+--------------------------------
+
+An open-loop run of the core at tt with the step limited to 0.2 ns put stage 1's output at
+2.35 V instead of 2.44 V and showed the supply absorbing 215 uA. At 0.5 ns and 2 ns it was
+worse, and with reltol=1e-3 or trapezoidal integration the stage nodes climbed past 3.5 V.
+ngspice gets no truncation error from the OSDI transistor models, so nothing shortened the
+step across the internal clock edges. The whole-circuit benches now cap the step at 0.1 ns,
+where the figures agree with runs at 50 ps and 25 ps within 1 mV (open loop, tt, 1 us).
