@@ -32,18 +32,18 @@ BRANCH = [
      "same drive as Mo"),
     ("Mp", "sg13_lv_pmos", {"d": "g", "g": "in", "s": "x", "b": "wi"}, {"w": "2u", "l": "0.13u", "ng": "1"},
      "pulls g up with x on the rising edge; at 0.5 um Mi conducted back 140 fC a cycle"),
-    ("Mq", "sg13_lv_pmos", {"d": "g", "g": "z", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
-     "presets g to in in the dead time"),
+    ("Mq", "sg13_lv_pmos", {"d": "g", "g": "z", "s": "in", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
+     "presets g to in within the 1.2 ns pz pulse; at 0.5 um g stayed 0.24 V above in at slow"),
     ("Cg", "cap_cmim", {"plus": "g", "minus": "{gpush}"}, {"w": "5.2u", "l": "5.2u"},
      "40 fF, pushes g down by about 0.7 VDD"),
 
     # per-branch z
     ("Mzh", "sg13_lv_pmos", {"d": "z", "g": "in", "s": "x", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
      "holds z at x while x is high, so Mq stays off then"),
-    ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.13u", "ng": "1"},
-     "clamps z one threshold below in"),
-    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "3.2u", "l": "3.2u"},
-     "15 fF, enough to pull z below in - Vt"),
+    ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.5u", "ng": "1"},
+     "weak clamp one threshold below in; long so it does not undo the pz edge"),
+    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "4.5u", "l": "4.5u"},
+     "30 fF, so the pz edge takes z a threshold below in even at slow"),
 
     # well switches
     ("Mwi1", "sg13_lv_pmos", {"d": "wi", "g": "x", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},

@@ -21,3 +21,12 @@ worse, and with reltol=1e-3 or trapezoidal integration the stage nodes climbed p
 ngspice gets no truncation error from the OSDI transistor models, so nothing shortened the
 step across the internal clock edges. The whole-circuit benches now cap the step at 0.1 ns,
 where the figures agree with runs at 50 ps and 25 ps within 1 mV (open loop, tt, 1 us).
+
+Weak input switch at slow
+-------------------------
+
+At slow (ss, 1.08 V, -40 C) the stage bench gave 4.5 uA at a burst step of 0.3 V, against
+26 uA at tt. The preset of ``g`` to ``in`` did not finish inside the 1.2 ns ``pz`` pulse:
+``z`` fell only to in - 0.45 V through a 15 fF capacitor, and ``Mq`` (0.5 um) left ``g``
+0.24 V above ``in``, so the push took ``Mi`` only 0.55 V past its source. ``Cz`` went to
+30 fF with a longer clamp (L = 0.5 um) and ``Mq`` to 1 um, which gave 12.7 uA at 0.3 V.
