@@ -75,7 +75,11 @@ save v(vsup) v(clk) v(ck) v(pa) v(pb) v(pc) v(pd) v(pz) v(xdut.sclk) v(xdut.en) 
 tran 10p 1010n 0 20p uic
 
 let failures = 0
-meas tran vnom find v(vsup) at=300n
+let vnom = -1
+meas tran vnom find v(vsup) at=300n > /dev/null
+if vnom lt 0
+  let failures = failures + 1
+end
 let vh = vnom/2
 let v10 = 0.1*vnom
 let v90 = 0.9*vnom
@@ -90,25 +94,25 @@ let tdf = -1
 let tdr = -1
 let tcf = -1
 let tcr = -1
-meas tran tbf0 when v(pb)=$&vh fall=1 td=395n
-meas tran tar when v(pa)=$&vh rise=1 td=400n
-meas tran taf when v(pa)=$&vh fall=1 td=400n
-meas tran tbr when v(pb)=$&vh rise=1 td=400n
-meas tran tbf when v(pb)=$&vh fall=1 td=440n
-meas tran tdf when v(pd)=$&vh fall=1 td=400n
-meas tran tdr when v(pd)=$&vh rise=1 td=400n
-meas tran tcf when v(pc)=$&vh fall=1 td=425n
-meas tran tcr when v(pc)=$&vh rise=1 td=425n
+meas tran tbf0 when v(pb)=$&vh fall=1 td=395n > /dev/null
+meas tran tar when v(pa)=$&vh rise=1 td=400n > /dev/null
+meas tran taf when v(pa)=$&vh fall=1 td=400n > /dev/null
+meas tran tbr when v(pb)=$&vh rise=1 td=400n > /dev/null
+meas tran tbf when v(pb)=$&vh fall=1 td=440n > /dev/null
+meas tran tdf when v(pd)=$&vh fall=1 td=400n > /dev/null
+meas tran tdr when v(pd)=$&vh rise=1 td=400n > /dev/null
+meas tran tcf when v(pc)=$&vh fall=1 td=425n > /dev/null
+meas tran tcr when v(pc)=$&vh rise=1 td=425n > /dev/null
 
 * pz around T4 (395 ns on) and T2 (420 ns on)
 let tz4f = -1
 let tz4r = -1
 let tz2f = -1
 let tz2r = -1
-meas tran tz4f when v(pz)=$&vh fall=1 td=395n
-meas tran tz4r when v(pz)=$&vh rise=1 td=395n
-meas tran tz2f when v(pz)=$&vh fall=1 td=420n
-meas tran tz2r when v(pz)=$&vh rise=1 td=420n
+meas tran tz4f when v(pz)=$&vh fall=1 td=395n > /dev/null
+meas tran tz4r when v(pz)=$&vh rise=1 td=395n > /dev/null
+meas tran tz2f when v(pz)=$&vh fall=1 td=420n > /dev/null
+meas tran tz2r when v(pz)=$&vh rise=1 td=420n > /dev/null
 
 * flying-capacitor edges
 let par10 = -1
@@ -119,22 +123,22 @@ let pbr10 = -1
 let pbr90 = -1
 let pbf90 = -1
 let pbf10 = -1
-meas tran par10 when v(pa)=$&v10 rise=1 td=400n
-meas tran par90 when v(pa)=$&v90 rise=1 td=400n
-meas tran paf90 when v(pa)=$&v90 fall=1 td=420n
-meas tran paf10 when v(pa)=$&v10 fall=1 td=420n
-meas tran pbr10 when v(pb)=$&v10 rise=1 td=425n
-meas tran pbr90 when v(pb)=$&v90 rise=1 td=425n
-meas tran pbf90 when v(pb)=$&v90 fall=1 td=445n
-meas tran pbf10 when v(pb)=$&v10 fall=1 td=445n
+meas tran par10 when v(pa)=$&v10 rise=1 td=400n > /dev/null
+meas tran par90 when v(pa)=$&v90 rise=1 td=400n > /dev/null
+meas tran paf90 when v(pa)=$&v90 fall=1 td=420n > /dev/null
+meas tran paf10 when v(pa)=$&v10 fall=1 td=420n > /dev/null
+meas tran pbr10 when v(pb)=$&v10 rise=1 td=425n > /dev/null
+meas tran pbr90 when v(pb)=$&v90 rise=1 td=425n > /dev/null
+meas tran pbf90 when v(pb)=$&v90 fall=1 td=445n > /dev/null
+meas tran pbf10 when v(pb)=$&v10 fall=1 td=445n > /dev/null
 
 * run sampling instant against ck and phase A
 let tck = -1
 let tsck = -1
 let tclk = -1
-meas tran tclk when v(clk)=$&vh rise=1 td=395n
-meas tran tck when v(ck)=$&vh rise=1 td=395n
-meas tran tsck when v(xdut.sclk)=$&vh rise=1 td=395n
+meas tran tclk when v(clk)=$&vh rise=1 td=395n > /dev/null
+meas tran tck when v(ck)=$&vh rise=1 td=395n > /dev/null
+meas tran tsck when v(xdut.sclk)=$&vh rise=1 td=395n > /dev/null
 
 * run enable reaches the gates before the first pz rise of each burst
 let tstart = vector(3)
@@ -147,8 +151,8 @@ while w lt 3
   let ts = tstart[w]
   let ten = -1
   let tpz = -1
-  meas tran ten when v(xdut.en)=$&vh rise=1 td=$&ts
-  meas tran tpz when v(pz)=$&vh rise=1 td=$&ts
+  meas tran ten when v(xdut.en)=$&vh rise=1 td=$&ts > /dev/null
+  meas tran tpz when v(pz)=$&vh rise=1 td=$&ts > /dev/null
   if ten lt 0 or tpz lt 0
     let failures = failures + 1
   end
@@ -233,10 +237,14 @@ let sample_after_ck_ns = (tsck - tck)*1e9
 let sample_before_a_ns = (tar - tsck)*1e9
 
 * parked windows: the start-up ramp, the time after it, and the two parkings
+* (a measure that fails leaves its sentinel, which counts as activity)
 let parked_pulses = 0
-meas tran hi_pa max v(pa) from=0 to=110n
-meas tran hi_pb max v(pb) from=0 to=110n
-meas tran hi_pz max v(pz) from=0 to=110n
+let hi_pa = vnom
+let hi_pb = vnom
+let hi_pz = vnom
+meas tran hi_pa max v(pa) from=0 to=110n > /dev/null
+meas tran hi_pb max v(pb) from=0 to=110n > /dev/null
+meas tran hi_pz max v(pz) from=0 to=110n > /dev/null
 if hi_pa gt v10 or hi_pb gt v10 or hi_pz gt v10
   let parked_pulses = parked_pulses + 1
 end
@@ -252,11 +260,16 @@ let w = 0
 while w lt 3
   let f = from[w]
   let u = upto[w]
-  meas tran hi_pa max v(pa) from=$&f to=$&u
-  meas tran hi_pb max v(pb) from=$&f to=$&u
-  meas tran hi_pz max v(pz) from=$&f to=$&u
-  meas tran lo_pc min v(pc) from=$&f to=$&u
-  meas tran lo_pd min v(pd) from=$&f to=$&u
+  let hi_pa = vnom
+  let hi_pb = vnom
+  let hi_pz = vnom
+  let lo_pc = 0
+  let lo_pd = 0
+  meas tran hi_pa max v(pa) from=$&f to=$&u > /dev/null
+  meas tran hi_pb max v(pb) from=$&f to=$&u > /dev/null
+  meas tran hi_pz max v(pz) from=$&f to=$&u > /dev/null
+  meas tran lo_pc min v(pc) from=$&f to=$&u > /dev/null
+  meas tran lo_pd min v(pd) from=$&f to=$&u > /dev/null
   if hi_pa gt v10
     let parked_pulses = parked_pulses + 1
   end
@@ -283,7 +296,6 @@ let late = (t gt 110e-9) * (t lt 1001e-9)
 let late = late[1,n-1]
 let runt_pulses = 0
 let cycle_errors = 0
-let outs = vector(5)
 let k = 0
 while k lt 5
   if k eq 0
@@ -305,8 +317,8 @@ while k lt 5
   let a90 = s gt v90
   let u10 = (a10[1,n-1] - a10[0,n-2]) gt 0
   let u90 = (a90[1,n-1] - a90[0,n-2]) gt 0
-  let c10 = mean(u10*late)*(n-1)
-  let c90 = mean(u90*late)*(n-1)
+  let c10 = floor(mean(u10*late)*(n-1) + 0.5)
+  let c90 = floor(mean(u90*late)*(n-1) + 0.5)
   let runt_pulses = runt_pulses + abs(c10 - c90)
   let expect = 11
   if k eq 4
@@ -325,10 +337,10 @@ while k lt 12
   let w2 = -1
   let w3 = -1
   let w4 = -1
-  meas tran w1 when v(pa)=$&vh rise=$&k td=110n
-  meas tran w2 when v(pa)=$&vh fall=$&k td=110n
-  meas tran w3 when v(pb)=$&vh rise=$&k td=110n
-  meas tran w4 when v(pb)=$&vh fall=$&k td=110n
+  meas tran w1 when v(pa)=$&vh rise=$&k td=110n > /dev/null
+  meas tran w2 when v(pa)=$&vh fall=$&k td=110n > /dev/null
+  meas tran w3 when v(pb)=$&vh rise=$&k td=110n > /dev/null
+  meas tran w4 when v(pb)=$&vh fall=$&k td=110n > /dev/null
   if w1 lt 0 or w2 lt 0 or w3 lt 0 or w4 lt 0
     let failures = failures + 1
   end
@@ -342,10 +354,10 @@ while k lt 12
   let w2 = -1
   let w3 = -1
   let w4 = -1
-  meas tran w1 when v(pd)=$&vh fall=$&k td=110n
-  meas tran w2 when v(pd)=$&vh rise=$&k td=110n
-  meas tran w3 when v(pc)=$&vh fall=$&k td=110n
-  meas tran w4 when v(pc)=$&vh rise=$&k td=110n
+  meas tran w1 when v(pd)=$&vh fall=$&k td=110n > /dev/null
+  meas tran w2 when v(pd)=$&vh rise=$&k td=110n > /dev/null
+  meas tran w3 when v(pc)=$&vh fall=$&k td=110n > /dev/null
+  meas tran w4 when v(pc)=$&vh rise=$&k td=110n > /dev/null
   if w1 lt 0 or w2 lt 0 or w3 lt 0 or w4 lt 0
     let failures = failures + 1
   end
@@ -360,8 +372,13 @@ end
 let phase_width_min_ns = phase_width_min_ns*1e9
 let aux_width_min_ns = aux_width_min_ns*1e9
 
-* supply current over four enabled cycles, and the share that charges the bench loads
-meas tran iavg avg i(vsup) from=300n to=500n
+* supply current over four enabled cycles, the share that charges the bench loads, and
+* the current while parked
+let iavg = 1
+let iload = -1
+let ipark = 1
+meas tran iavg avg i(vsup) from=300n to=500n > /dev/null
+meas tran ipark avg i(vsup) from=600n to=650n > /dev/null
 let idd_ua = -iavg*1e6
 let qa = (i(vfa) + abs(i(vfa)))/2
 let qb = (i(vfb) + abs(i(vfb)))/2
@@ -369,9 +386,13 @@ let qc = (i(vc) + abs(i(vc)))/2
 let qd = (i(vd) + abs(i(vd)))/2
 let qz = (i(vz) + abs(i(vz)))/2
 let qload = qa + qb + qc + qd + qz
-meas tran iload avg qload from=300n to=500n
+meas tran iload avg qload from=300n to=500n > /dev/null
 let idd_load_ua = iload*1e6
 let idd_cell_ua = idd_ua - idd_load_ua
+let idd_parked_ua = -ipark*1e6
+if iavg gt 0 or ipark gt 0 or iload lt 0
+  let failures = failures + 1
+end
 
 echo "meas_failures = $&failures"
 echo "dead_t2_ns = $&dead_t2_ns"
@@ -396,6 +417,7 @@ echo "aux_width_min_ns = $&aux_width_min_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_load_ua = $&idd_load_ua"
 echo "idd_cell_ua = $&idd_cell_ua"
+echo "idd_parked_ua = $&idd_parked_ua"
 .endc
 
 .end
