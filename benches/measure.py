@@ -201,9 +201,13 @@ def bursts(time, phase, high, period):
     return lengths + [count]
 
 
-def reverse_charge(time, drain, source, channel, mask):
-    """Charge through a switch while its drain stands above its source, which is the wrong way for an input switch."""
-    wrong = np.abs(channel) * (drain > source)
+def reverse_charge(time, drain, source, channel, mask, margin=0.1):
+    """Charge through an input switch while x stands more than margin above in, which is the wrong way.
+
+    The margin leaves out the few tens of millivolts that x settles above in when the burst step is
+    near zero, since that charge is the parasitic share and not a gate that failed to follow x.
+    """
+    wrong = np.abs(channel) * (drain > source + margin)
     return float(np.trapezoid(wrong[mask], time[mask]))
 
 

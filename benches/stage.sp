@@ -68,9 +68,10 @@ let parasitic_pct = 100*((pa_after-pa_before)/(x_after-x_before)-1)
 let charge_per_edge_fc = 1e15*q_edge
 print parasitic_pct charge_per_edge_fc
 
-* charge that Mi lets back from x to in in one cycle, at e = 0 and 0.3 V
-let back_e0 = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0))
-let back_e03 = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1))
+* charge that Mi lets back from x to in in one cycle, at e = 0 and 0.3 V, counted while x
+* stands more than 0.1 V above in (at e = 0, x settles 40 mV above in, which is parasitic share)
+let back_e0 = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0)+0.1)
+let back_e03 = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1)+0.1)
 meas tran q_back_e0 integ back_e0 from=100n to=150n
 meas tran q_back_e03 integ back_e03 from=100n to=150n
 let mi_reverse_e0_fc = 1e15*q_back_e0

@@ -24,6 +24,10 @@ BRANCH = [
      "settles a packet in about 3 ns at slow with 0.8 V of drive"),
     ("Mc", "sg13_lv_pmos", {"d": "c", "g": "x", "s": "out", "b": "wo"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
      "presets c to out while x is low; only charges 25 fF"),
+    ("Mk1", "sg13_lv_pmos", {"d": "k", "g": "k", "s": "x", "b": "wo"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
+     "with Mk2, holds c within two thresholds of x when a start-up burst step meets the push"),
+    ("Mk2", "sg13_lv_pmos", {"d": "c", "g": "c", "s": "k", "b": "wo"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
+     "second diode of the clamp"),
     ("Cc", "cap_cmim", {"plus": "c", "minus": "{cpush}"}, {"w": "4.8u", "l": "4.8u"},
      "35 fF, pushes c down by about 0.7 VDD"),
 
@@ -70,9 +74,15 @@ BRANCH = [
     ("Cwz", "cparasitic", {"plus": "z", "minus": "vss"}, {"C": "1f"}, "z wiring"),
 ]
 
+# once per stage
+STAGE = [
+    ("Cres", "cap_cmim", {"plus": "out", "minus": "vss"}, {"w": "18u", "l": "18u"},
+     "0.5 pF reservoir: the next stage's edges kicked an unloaded inter-stage node by 0.65 V"),
+]
+
 BRANCHES = {"a": {"p": "pa", "cpush": "pd", "gpush": "pc"},
             "b": {"p": "pb", "cpush": "pc", "gpush": "pd"}}
-LOCAL = {"x", "c", "g", "z", "wi", "wo"}
+LOCAL = {"x", "c", "g", "z", "wi", "wo", "k"}
 SYMBOLS = {"sg13_lv_pmos": "sg13g2_pr/sg13_lv_pmos.sym", "cap_cmim": "sg13g2_pr/cap_cmim.sym",
            "cparasitic": "sg13g2_pr/cap_cpara.sym"}
 
@@ -102,6 +112,13 @@ def schematic():
                 dx, dy = offsets[pin]
                 lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{branch}_{pin} lab={net(node, branch)}}}")
             lines.append(f"T {{{why}}} {x + 80} {y - 10} 0 0 0.25 0.25 {{}}")
+    for row, (name, model, pins, values, why) in enumerate(STAGE):
+        x, y = 1800, row * 140 + 100
+        lines.append(f"C {{{SYMBOLS[model]}}} {x} {y} 0 0 {{name={name} model=cap_cmim w={values['w']} l={values['l']} m=1 spiceprefix=X}}")
+        for pin, node in pins.items():
+            dx, dy = CAP_PINS[pin]
+            lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{pin} lab={node}}}")
+        lines.append(f"T {{{why}}} {x + 80} {y - 10} 0 0 0.25 0.25 {{}}")
     return "\n".join(lines) + "\n"
 
 

@@ -140,7 +140,7 @@ def test_regulation_figures(tmp_path, capsys):
     waves = {"vout": 3.0 + 0.02 * np.sin(2 * np.pi * time / 0.5e-6), "vdd_pin": np.full(count, 1.2),
              "vdd_src": np.full(count, 1.2), "i(vsupply)": np.full(count, -100e-6),
              "i(vdivider)": np.full(count, 0.75e-6), "xcore.pa": phase,
-             "xcore.xstage2.x_a": np.where(time < 0.5e-6, 2.0, 1.0), "xcore.mid1": np.full(count, 1.5),
+             "xcore.xstage2.x_a": np.where(time < 0.5e-6, 2.0, 1.55), "xcore.mid1": np.full(count, 1.5),
              "@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]": np.full(count, -3e-9),
              "out": np.full(count, 1.0), "xtop.mid": np.full(count, -0.4), "vdd": np.full(count, 1.2)}
     assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 0
@@ -152,7 +152,7 @@ def test_regulation_figures(tmp_path, capsys):
     assert float(printed["idiv_ua"]) == pytest.approx(0.75, rel=1e-6)
     assert float(printed["burst_cycles_max"]) == 2
     assert float(printed["vpair_max_v"]) == pytest.approx(1.6)
-    # 3 nA for the 0.5 us in which x stands above in, over three cycles
+    # 3 nA for the 0.5 us in which x stands 0.5 V above in (not the later 50 mV), over three cycles
     assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.5, rel=1e-2)
 
 
