@@ -270,7 +270,7 @@ def startup(time, waves, devices, args):
 
 def openloop(time, waves, devices, args):
     mask = window(time, args.start, args.stop)
-    return {"vout_v": mean(time, voltage(waves, "vout"), mask)}, window(time, 0)
+    return {"vout_v": mean(time, voltage(waves, "vout"), mask)}, window(time, args.pair_start)
 
 
 BENCHES = {"regulation": regulation, "startup": startup, "openloop": openloop}
@@ -284,6 +284,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="folder of the run (default $SIGNOFF_DIR or .)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the measuring window, s")
     parser.add_argument("--stop", type=float, default=None)
+    parser.add_argument("--pair-start", type=float, default=0.0,
+                        help="open loop: start of the pair window, after a warm start has settled, s")
     parser.add_argument("--load", type=float, default=10e-6, help="load current, A")
     parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--phase", default="xcore.pa", help="node of phase A, whose pulses count the pump's cycles")
