@@ -39,7 +39,14 @@ signoff: all
 check: all test signoff
 
 sim: all
-	signoff sim signoff/snip.toml regulation --corner $(CORNER) --out build/sim
+	signoff sim signoff/snip.toml regulation --corner $(CORNER) --samples 0 --out build/sim
+
+# doc/startup.png and doc/regulation.png are generated here
+plots: all
+	-signoff sim signoff/snip.toml startup --corner tt --samples 0 --out build/plots/startup
+	-signoff sim signoff/snip.toml regulation --corner tt --samples 0 --out build/plots/regulation
+	python3 doc/plots.py --startup build/plots/startup/spec/startup/tt/run.raw \
+	  --regulation build/plots/regulation/spec/regulation/tt/run.raw
 
 clean:
 	rm -rf build
