@@ -273,7 +273,14 @@ def openloop(time, waves, devices, args):
     return {"vout_v": mean(time, voltage(waves, "vout"), mask)}, window(time, args.pair_start)
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "openloop": openloop}
+def disable(time, waves, devices, args):
+    """Pump disabled under load: pairs from the fall of en to the end, where the output must be near zero."""
+    mask = window(time, args.start, args.stop)
+    end = window(time, time[-1] - args.period, None)
+    return {"vout_end_v": mean(time, voltage(waves, "vout"), end)}, mask
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "openloop": openloop, "disable": disable}
 
 
 def main(argv=None):

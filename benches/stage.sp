@@ -56,6 +56,11 @@ save v(xs0.x_a) v(xs0.c_a) v(xs0.g_a) v(xs0.z_a)
 save v(xs1.x_a) v(xs1.c_a) v(xs1.g_a) v(xs1.z_a)
 save v(xs2.x_a) v(xs2.c_a) v(xs2.g_a) v(xs2.z_a)
 save v(xs3.x_a) v(xs3.c_a) v(xs3.g_a) v(xs3.z_a)
+save v(out0) v(out1) v(out2) v(out3) @n.xs0.xmq_a.nsg13_lv_pmos[ids]
+save v(xs0.wi_a) v(xs0.wo_a) v(xs0.k_a)
+save v(xs1.wi_a) v(xs1.wo_a) v(xs1.k_a)
+save v(xs2.wi_a) v(xs2.wo_a) v(xs2.k_a)
+save v(xs3.wi_a) v(xs3.wo_a) v(xs3.k_a)
 tran 0.02n 200n 0
 
 * parasitic charge on the rising edge of pa, before the push, at e = 0
@@ -113,6 +118,54 @@ meas tran vsg_mi_e10 max mi_e10 from=100n to=200n
 meas tran q_out_e10 integ i(vout3) from=100n to=200n
 let iout_e10_ua = 1e6*q_out_e10/100n
 print iout_e10_ua
+
+* largest forward bias of any p+ diffusion into its switched well, over every burst step;
+* wi holds the diffusions on in, x, g and z, wo those on out, x, c and k
+let junction_forward_mv = -1e3
+let fwd = vecmax(v(in0) - v(xs0.wi_a))
+let fwd = max(fwd, vecmax(v(xs0.x_a) - v(xs0.wi_a)))
+let fwd = max(fwd, vecmax(v(xs0.g_a) - v(xs0.wi_a)))
+let fwd = max(fwd, vecmax(v(xs0.z_a) - v(xs0.wi_a)))
+let fwd = max(fwd, vecmax(v(out0) - v(xs0.wo_a)))
+let fwd = max(fwd, vecmax(v(xs0.x_a) - v(xs0.wo_a)))
+let fwd = max(fwd, vecmax(v(xs0.c_a) - v(xs0.wo_a)))
+let fwd = max(fwd, vecmax(v(xs0.k_a) - v(xs0.wo_a)))
+let junction_forward_mv = max(junction_forward_mv, 1e3*fwd)
+let fwd = vecmax(v(in1) - v(xs1.wi_a))
+let fwd = max(fwd, vecmax(v(xs1.x_a) - v(xs1.wi_a)))
+let fwd = max(fwd, vecmax(v(xs1.g_a) - v(xs1.wi_a)))
+let fwd = max(fwd, vecmax(v(xs1.z_a) - v(xs1.wi_a)))
+let fwd = max(fwd, vecmax(v(out1) - v(xs1.wo_a)))
+let fwd = max(fwd, vecmax(v(xs1.x_a) - v(xs1.wo_a)))
+let fwd = max(fwd, vecmax(v(xs1.c_a) - v(xs1.wo_a)))
+let fwd = max(fwd, vecmax(v(xs1.k_a) - v(xs1.wo_a)))
+let junction_forward_mv = max(junction_forward_mv, 1e3*fwd)
+let fwd = vecmax(v(in2) - v(xs2.wi_a))
+let fwd = max(fwd, vecmax(v(xs2.x_a) - v(xs2.wi_a)))
+let fwd = max(fwd, vecmax(v(xs2.g_a) - v(xs2.wi_a)))
+let fwd = max(fwd, vecmax(v(xs2.z_a) - v(xs2.wi_a)))
+let fwd = max(fwd, vecmax(v(out2) - v(xs2.wo_a)))
+let fwd = max(fwd, vecmax(v(xs2.x_a) - v(xs2.wo_a)))
+let fwd = max(fwd, vecmax(v(xs2.c_a) - v(xs2.wo_a)))
+let fwd = max(fwd, vecmax(v(xs2.k_a) - v(xs2.wo_a)))
+let junction_forward_mv = max(junction_forward_mv, 1e3*fwd)
+let fwd = vecmax(v(in3) - v(xs3.wi_a))
+let fwd = max(fwd, vecmax(v(xs3.x_a) - v(xs3.wi_a)))
+let fwd = max(fwd, vecmax(v(xs3.g_a) - v(xs3.wi_a)))
+let fwd = max(fwd, vecmax(v(xs3.z_a) - v(xs3.wi_a)))
+let fwd = max(fwd, vecmax(v(out3) - v(xs3.wo_a)))
+let fwd = max(fwd, vecmax(v(xs3.x_a) - v(xs3.wo_a)))
+let fwd = max(fwd, vecmax(v(xs3.c_a) - v(xs3.wo_a)))
+let fwd = max(fwd, vecmax(v(xs3.k_a) - v(xs3.wo_a)))
+let junction_forward_mv = max(junction_forward_mv, 1e3*fwd)
+print junction_forward_mv
+
+* charge through Mq in one cycle at e = 0: the preset of g to in is about C(g) x VDD; a path
+* from x through Mp and Mq to in for a whole phase would add hundreds of fC
+let mq_abs = abs(@n.xs0.xmq_a.nsg13_lv_pmos[ids])
+meas tran q_mq integ mq_abs from=100n to=150n
+let mq_charge_fc = 1e15*q_mq
+print mq_charge_fc
 
 .endc
 .end

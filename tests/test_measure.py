@@ -180,3 +180,17 @@ def test_missing_supply_current_fails(tmp_path, capsys):
              "xtop.mid": np.zeros(101), "vdd": np.full(101, 1.2)}
     assert run_bench(tmp_path, "regulation", time, waves) == 1
     assert "Error: the raw file has no" in capsys.readouterr().out
+
+
+def test_disable_takes_pairs_after_en_falls_and_the_last_cycle(tmp_path, capsys):
+    time = np.linspace(0, 2e-6, 2001)
+    count = time.size
+    # a 1.9 V spike before the window must not count; the 1.45 V one inside it must
+    mid = np.where(np.abs(time - 0.3e-6) < 1e-9, -0.7, np.where(np.abs(time - 1.5e-6) < 1e-9, -0.25, 0.0))
+    waves = {"vout": np.clip(3.0 - (time - 1e-6) * 3e6, 0.2, 3.0), "out": np.zeros(count), "xtop.mid": mid,
+             "vdd": np.full(count, 1.2)}
+    assert run_bench(tmp_path, "disable", time, waves, "--start", "0.6e-6") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["vout_end_v"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(printed["vpair_max_v"]) == pytest.approx(1.45)
+    assert float(printed["vpair_at_us"]) == pytest.approx(1.5, abs=2e-3)

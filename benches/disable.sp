@@ -1,0 +1,36 @@
+* SNIP disabled under load: en falls while regulating and the output drains to zero
+.include ../cells/snip_top.spice
+
+* supply, clock, reference and controls through real source impedances; the clock keeps running
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_pin 0.5
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vref vref_src 0 0.75
+rref vref_src vref 100
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd} 600n {vdd} 600.2n 0)
+ren en_src en 1k
+vreg reg_src 0 {vdd}
+rreg reg_src reg 1k
+
+xtop vdd_pin 0 clk vref en reg vout snip_top
+
+* Load: 10 uA while regulating, then 200 uA from 0.8 us, so that 50 pF drains in under a
+* microsecond instead of 15 us. A faster fall is the harder case for the nodes that must follow
+* the output down through the forward diodes. The tanh keeps the sink from pulling the output
+* below ground.
+vscale scale 0 pwl(0 1 800n 1 850n 20)
+bload vout 0 i = 10u*v(scale)*tanh(v(vout)/0.1)
+cload vout 0 50p
+
+* start near the regulated state
+.ic v(vout)=3.0 v(xtop.xcore.mid1)=1.85 v(xtop.xcore.mid2)=2.45 v(xtop.fb)=0.75
+
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns
+.options interp
+.control
+save all
+tran 0.1n 2.2u 0 0.1n
+write run.raw
+.endc
+.end
