@@ -25,7 +25,7 @@ BRANCH = [
     ("Mc", "sg13_lv_pmos", {"d": "c", "g": "x", "s": "out", "b": "wo"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
      "presets c to out while x is low; only charges 25 fF"),
     ("Mk1", "sg13_lv_pmos", {"d": "k", "g": "k", "s": "x", "b": "wo"}, {"w": "2u", "l": "0.13u", "ng": "1"},
-     "with Mk2, holds c within two thresholds of x when a start-up burst step meets the push; 2 um keeps the clamp at 1.59 V instead of 1.64 V in start-up"),
+     "with Mk2, holds c within two thresholds of x when a start-up burst step meets the push; at 2 um the start-up gate-bulk of Mo is 1.46 V, against 1.64 V at 0.5 um"),
     ("Mk2", "sg13_lv_pmos", {"d": "c", "g": "c", "s": "k", "b": "wo"}, {"w": "2u", "l": "0.13u", "ng": "1"},
      "second diode of the clamp"),
     ("Cc", "cap_cmim", {"plus": "c", "minus": "{cpush}"}, {"w": "4.8u", "l": "4.8u"},
@@ -60,8 +60,8 @@ BRANCH = [
      "or x, whichever is higher"),
 
     # forward-only diodes
-    ("Mdi", "sg13_lv_pmos", {"d": "x", "g": "x", "s": "in", "b": "wi"}, {"w": "2u", "l": "0.13u", "ng": "1"},
-     "keeps x within a threshold of in when the pump parks under load"),
+    ("Mdi", "sg13_lv_pmos", {"d": "x", "g": "x", "s": "in", "b": "wi"}, {"w": "6u", "l": "0.13u", "ng": "1"},
+     "keeps x within a threshold of in when the pump parks under load; 6 um holds x near in in the first start-up cycles (stage devices 1.46 V at tt, 1.59 V at 2 um)"),
     ("Mdo", "sg13_lv_pmos", {"d": "out", "g": "out", "s": "x", "b": "wo"}, {"w": "2u", "l": "0.13u", "ng": "1"},
      "keeps x within a threshold of out, and clamps the burst step"),
 
