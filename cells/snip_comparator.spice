@@ -44,22 +44,18 @@ XMb1 onb on vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XMb2 onb on vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb3 opb op vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMb4 opb op vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverters restore the active-low set and reset
-XMb5 setb onb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb6 setb onb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb7 resetb opb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb8 resetb opb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* SR latch of two NAND gates
-* minimum size: it only drives the controller's register input and the other gate
-XM11 above setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM12 above aboveb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM13 above setb stack1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM14 stack1 aboveb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM15 aboveb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM16 aboveb above vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM17 aboveb resetb stack2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM18 stack2 above vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* latch of two minimum inverters, set and reset by NMOS pull-downs
+* A static latch with no series stack: the inner node of a NAND stack floats whenever its top
+* device is off, and the falling gate below then kicked it to -0.23 V (comparator bench, tt),
+* which counts against the 1.5 V terminal limit at fast. The 1 um set and reset devices win
+* against the 0.3 um latch PMOS by about four to one.
+XM11 above aboveb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM12 above aboveb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM13 aboveb above vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM14 aboveb above vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM15 aboveb onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM16 above opb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
 XCw1 ckb vss cparasitic c=3f
@@ -70,8 +66,6 @@ XCw5 op vss cparasitic c=1.5f
 XCw6 on vss cparasitic c=1.5f
 XCw7 onb vss cparasitic c=0.5f
 XCw8 opb vss cparasitic c=0.5f
-XCw9 setb vss cparasitic c=0.5f
-XCw10 resetb vss cparasitic c=0.5f
 XCw11 above vss cparasitic c=1f
 XCw12 aboveb vss cparasitic c=1f
 

@@ -58,7 +58,10 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - minor (substrate injection)
      - Each branch has two wells switched by cross-coupled PMOS, ``wi`` to the higher of ``in``
        and x, ``wo`` to the higher of x and ``out``.
-     - not built yet: a stage bench figure of the largest junction forward bias
+     - ``stage`` bench, ``junction_forward_mv`` at burst steps 0 to 1 V (row
+       ``stage_junction_forward``). The cross-coupled switches leave up to about one threshold
+       across a junction while x moves: 436, 446 and 449 mV at tt, slow and fast (stage bench,
+       schematic).
    * - 7
      - The power budget summed to 84 uW against the 75 uW that 40% efficiency allows.
      - minor (stretch row)
@@ -70,7 +73,8 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - breaks the open-loop row
      - ``z`` is per branch and held at x by ``Mzh`` (gate ``in``) while x is high; only the
        clamp ``Mzc`` below ``in`` is kept.
-     - ``openloop``, ``vout_v``; ``stage`` bench, ``iout_e0_ua``
+     - ``openloop``, ``vout_v``; ``stage`` bench, ``mq_charge_fc`` (row ``stage_mq_return``):
+       22 fC a cycle at tt, the preset of ``g`` alone
    * - 9
      - No fixed stage node can serve as the well of ``Mi``, ``Mp`` and ``Mq``: on ``out`` the
        pushed gate sees 2.2 V to its bulk, on ``in`` or x a junction is forward biased.
@@ -83,4 +87,6 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - breaks the pair rows outside the benches
      - Forward-only diodes ``Mdi`` (``in`` to x) and ``Mdo`` (x to ``out``) in each branch let
        every node follow the output down.
-     - not built yet: a bench that lowers ``en`` under load until the output reaches zero
+     - ``disable`` bench, rows ``disable_pair`` and ``disable_drained``. At tt the stage devices
+       stay within 1.19 V while the output drains to zero (raw file of the disable bench at tt,
+       schematic, with the pair search limited to the stages).
