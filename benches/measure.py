@@ -201,6 +201,22 @@ def bursts(time, phase, high, period):
     return lengths + [count]
 
 
+def burst_starts(time, phase, high, period):
+    """Instants of the first pulse of each burst (rising crossings of high/2 not preceded by a pulse within 1.5 periods)."""
+    above = phase > high / 2
+    rises = time[1:][above[1:] & ~above[:-1]]
+    return [t for k, t in enumerate(rises) if k == 0 or t - rises[k - 1] > 1.5 * period]
+
+
+def whole_bursts(time, phase, high, period, mask):
+    """The window cut to whole burst periods: from half a clock before the first burst in it to half a
+    clock before the last. A window that holds fewer than two bursts is kept as it is."""
+    starts = burst_starts(time[mask], phase[mask], high, period)
+    if len(starts) < 2:
+        return mask
+    return mask & (time >= starts[0] - period / 2) & (time < starts[-1] - period / 2)
+
+
 def reverse_charge(time, drain, source, channel, mask, margin=0.1):
     """Charge through an input switch while x stands more than margin above in, which is the wrong way.
 
@@ -227,9 +243,12 @@ def voltage(waves, node):
 # benches
 
 def regulation(time, waves, devices, args):
-    mask = window(time, args.start, args.stop)
     vout = voltage(waves, "vout")
     vdd = voltage(waves, "vdd_pin")
+    phase = voltage(waves, args.phase)
+    mask = window(time, args.start, args.stop)
+    # power and mean over whole burst periods, so that where the window ends does not weigh a burst
+    mask = whole_bursts(time, phase, float(vdd[mask].mean()), args.period, mask)
     supply = -current(waves, "vsupply") * voltage(waves, "vdd_src")
     pin = mean(time, supply, mask)
     pout = mean(time, vout, mask) * args.load
@@ -240,7 +259,7 @@ def regulation(time, waves, devices, args):
         "efficiency_pct": 100 * pout / pin,
         "idiv_ua": 1e6 * mean(time, current(waves, "vdivider"), mask),
     }
-    lengths = bursts(time[mask], voltage(waves, args.phase)[mask], float(vdd[mask].mean()), args.period)
+    lengths = bursts(time[mask], phase[mask], float(vdd[mask].mean()), args.period)
     figures["burst_cycles_max"] = max(lengths, default=0)
     figures["bursts"] = len(lengths)
     reverse = reverse_charge(time, voltage(waves, args.reverse_x), voltage(waves, args.reverse_in),

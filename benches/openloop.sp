@@ -22,7 +22,9 @@ cload vout 0 50p
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.
-.options interp
+* KLU is about 10% faster here than the default sparse solver, with the same figures within
+* 0.01% (regulation at tt)
+.options interp klu
 .control
 tran 0.1n 2.5u 0 0.1n
 write run.raw

@@ -135,7 +135,8 @@ def run_bench(tmp_path, bench, time, waves, *extra):
 
 
 def test_regulation_figures(tmp_path, capsys):
-    time, phase = pulses([100e-9, 150e-9, 400e-9], stop=1e-6)
+    # bursts start at 100 and 600 ns, so the window is cut to 75..575 ns, one period of the ripple
+    time, phase = pulses([100e-9, 150e-9, 600e-9], stop=1e-6)
     count = time.size
     waves = {"vout": 3.0 + 0.02 * np.sin(2 * np.pi * time / 0.5e-6), "vdd_pin": np.full(count, 1.2),
              "vdd_src": np.full(count, 1.2), "i(vsupply)": np.full(count, -100e-6),
@@ -151,9 +152,11 @@ def test_regulation_figures(tmp_path, capsys):
     assert float(printed["efficiency_pct"]) == pytest.approx(25, rel=1e-3)
     assert float(printed["idiv_ua"]) == pytest.approx(0.75, rel=1e-6)
     assert float(printed["burst_cycles_max"]) == 2
+    assert float(printed["bursts"]) == 1
     assert float(printed["vpair_max_v"]) == pytest.approx(1.6)
-    # 3 nA for the 0.5 us in which x stands 0.5 V above in (not the later 50 mV), over three cycles
-    assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.5, rel=1e-2)
+    # 3 nA for the 425 ns of the window in which x stands 0.5 V above in (not the later 50 mV),
+    # over the two cycles of the one burst in the window
+    assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.6375, rel=1e-2)
 
 
 def test_startup_time_is_the_first_skipped_cycle(tmp_path, capsys):
