@@ -72,6 +72,15 @@ xz6 zx pz cap_cmim w=4.08u l=4.08u
 
 .control
 save v(vsup) v(clk) v(ck) v(pa) v(pb) v(pc) v(pd) v(pz) v(xdut.sclk) v(xdut.en) i(vsup) i(vfa) i(vfb) i(vc) i(vd) i(vz)
+* every internal net of the cell, for the excursion check
+set inner = ( cn cb n1 n2 na1 nb1 a1 a2 a3 a4 a5 a6 b1 b2 b3 b4 b5 b6
++ a1p a1n a2p a2n a3p a3n a4n a5p a5n a6n b1p b1n b2p b2n b3p b3n b4n b5p b5n b6n
++ wa wb wan wbn runb sn1 sclk sclkb m1 m2 m3 s1 s2 s3 en gpa gna ga1 ga2 ha1 ha2
++ gpb gnb gb1 gb2 hb1 hb2 dg ds1 ds2 dp cg cs1 cs2 cp zh z1 z2 z3 z5 zn )
+save v(vdd)
+foreach node $inner
+  save v(xdut.$node)
+end
 tran 10p 1010n 0 20p uic
 
 let failures = 0
@@ -394,6 +403,20 @@ if iavg gt 0 or ipark gt 0 or iload lt 0
   let failures = failures + 1
 end
 
+* largest excursion of an internal net above vdd or below ground, whole run
+let node_excursion_mv = 0
+foreach node $inner
+  let above = vecmax(v(xdut.$node) - v(vdd))
+  let below = vecmax(-v(xdut.$node))
+  if above gt node_excursion_mv
+    let node_excursion_mv = above
+  end
+  if below gt node_excursion_mv
+    let node_excursion_mv = below
+  end
+end
+let node_excursion_mv = node_excursion_mv*1e3
+
 echo "meas_failures = $&failures"
 echo "dead_t2_ns = $&dead_t2_ns"
 echo "dead_t4_ns = $&dead_t4_ns"
@@ -418,6 +441,7 @@ echo "idd_ua = $&idd_ua"
 echo "idd_load_ua = $&idd_load_ua"
 echo "idd_cell_ua = $&idd_cell_ua"
 echo "idd_parked_ua = $&idd_parked_ua"
+echo "node_excursion_mv = $&node_excursion_mv"
 .endc
 
 .end

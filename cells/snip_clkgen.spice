@@ -2,6 +2,10 @@
 
 .subckt snip_clkgen vdd vss clk run ck pa pb pc pd pz
 
+* Several stacks below carry a small PMOS from an internal node to vdd, gated like the
+* NMOS under that node. It holds the node high whenever the path to vss is off, so the
+* node never floats at ground where a falling gate next to it would kick it below vss.
+
 * clock input buffer
 * small, since it only drives the NAND pair, two window gates and the ck buffer
 XMI1P cn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -18,103 +22,183 @@ XMCKN ck cn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XCwck ck vss cparasitic c=10f
 
 * NAND pair
-* minimum length, so that the dead time is set by the chains
+* minimum length, so that the dead time is set by the chains; minimum-width keepers
 XMNA1P n1 cb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA2P n1 b6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA1N n1 cb na1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA2N na1 b6 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNA3P na1 b6 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNB1P n2 cn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNB2P n2 a6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNB1N n2 cn nb1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNB2N nb1 a6 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNB3P nb1 a6 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwn1 n1 vss cparasitic c=3f
 XCwn2 n2 vss cparasitic c=3f
+XCwna1 na1 vss cparasitic c=1f
+XCwnb1 nb1 vss cparasitic c=1f
 
 * phase A delay chain
-* Minimum width and long L keep the chain current low, and the mobility and threshold
-* shifts of long devices cancel between the slow and fast corners, so the taps hardly
-* move. The 2.9 um stage sets the aux-pulse delay, the last three set pz and the dead time.
-XMA1P a1 n1 vdd vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMA1N a1 n1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA2P a2 a1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMA2N a2 a1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA3P a3 a2 vdd vdd sg13_lv_pmos w=0.6u l=2.9u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMA3N a3 a2 vss vss sg13_lv_nmos w=0.15u l=2.9u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA4P a4 a3 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMA4N a4 a3 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA5P a5 a4 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMA5N a5 a4 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA6P a6 a5 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMA6N a6 a5 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* A delay stage is a minimum-length inverter fed through long always-on devices (Q to
+* vdd, M to vss) that set its current, with a MOS gate capacitor as load. The short
+* switching devices add little gate-drain capacitance beside that load, so an input edge
+* cannot kick the output past a rail. Delay goes as gate capacitance over channel current,
+* so tap 3 lands 2.8, 2.9 and 3.5 ns after the NAND output at fast, typical and slow. The
+* long devices sit on the rail side, where their channel charge goes to a quiet gate.
+* tap 1, about 0.2 ns each way into 6 fF
+XMA1P a1 n1 a1p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA1Q a1p vss vdd vdd sg13_lv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA1N a1 n1 a1n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA1M a1n vdd vss vss sg13_lv_nmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA1CN vss a1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA1CP vdd a1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwa1 a1 vss cparasitic c=1f
+* tap 2 ends the main phase, about 0.8 ns falling and 1 ns rising; the 18 fF load also
+* absorbs the window NAND switching above it
+XMA2P a2 a1 a2p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA2Q a2p vss vdd vdd sg13_lv_pmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMA2N a2 a1 a2n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA2M a2n vdd vss vss sg13_lv_nmos w=0.15u l=0.95u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA2CN vss a2 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMA2CP vdd a2 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCwa2 a2 vss cparasitic c=2f
+* tap 3 starts the aux pulse, about 1.9 ns each way into 18 fF
+XMA3P a3 a2 a3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA3Q a3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA3N a3 a2 a3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA3M a3n vdd vss vss sg13_lv_nmos w=0.15u l=2.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA3CN vss a3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMA3CP vdd a3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCwa3 a3 vss cparasitic c=2f
+* tap 4 ends pz, so its rise follows tap 3 closely: a plain PMOS that switches early on
+* the slow tap-3 edge and holds a4 against the pz NAND; the slow fall is not timed, and
+* its long NMOS only limits the crowbar current
+XMA4P a4 a3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMA4N a4 a3 a4n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA4M a4n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCwa4 a4 vss cparasitic c=2f
+* tap 5 sets the pz low time, about 0.5 ns falling into 6 fF
+XMA5P a5 a4 a5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA5Q a5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA5N a5 a4 a5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA5M a5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA5CN vss a5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA5CP vdd a5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwa5 a5 vss cparasitic c=1f
+* tap 6 enables the other NAND; plain PMOS like tap 4, and the wire crosses to that NAND
+XMA6P a6 a5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMA6N a6 a5 a6n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA6M a6n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA6CN vss a6 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMA6CP vdd a6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwa6 a6 vss cparasitic c=5f
 
 * phase B delay chain, a copy of A
-XMB1P b1 n2 vdd vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMB1N b1 n2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB2P b2 b1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMB2N b2 b1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB3P b3 b2 vdd vdd sg13_lv_pmos w=0.6u l=2.9u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB3N b3 b2 vss vss sg13_lv_nmos w=0.15u l=2.9u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB4P b4 b3 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMB4N b4 b3 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB5P b5 b4 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMB5N b5 b4 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB6P b6 b5 vdd vdd sg13_lv_pmos w=0.45u l=0.6u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMB6N b6 b5 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB1P b1 n2 b1p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB1Q b1p vss vdd vdd sg13_lv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB1N b1 n2 b1n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB1M b1n vdd vss vss sg13_lv_nmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB1CN vss b1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB1CP vdd b1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwb1 b1 vss cparasitic c=1f
+XMB2P b2 b1 b2p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB2Q b2p vss vdd vdd sg13_lv_pmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMB2N b2 b1 b2n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB2M b2n vdd vss vss sg13_lv_nmos w=0.15u l=0.95u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB2CN vss b2 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB2CP vdd b2 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCwb2 b2 vss cparasitic c=2f
+XMB3P b3 b2 b3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB3Q b3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB3N b3 b2 b3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB3M b3n vdd vss vss sg13_lv_nmos w=0.15u l=2.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB3CN vss b3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB3CP vdd b3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCwb3 b3 vss cparasitic c=2f
+XMB4P b4 b3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMB4N b4 b3 b4n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB4M b4n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCwb4 b4 vss cparasitic c=2f
+XMB5P b5 b4 b5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB5Q b5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB5N b5 b4 b5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB5M b5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB5CN vss b5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB5CP vdd b5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwb5 b5 vss cparasitic c=1f
+XMB6P b6 b5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMB6N b6 b5 b6n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB6M b6n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB6CN vss b6 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB6CP vdd b6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwb6 b6 vss cparasitic c=5f
 
 * main phase windows, on with the NAND output and off at tap 2
-* the NMOS are wide so that the slow tap-2 edge does not stretch the turn-off
+* The tap sits on top so that wan is held at ground when the NAND output falls first.
+* 0.5 um NMOS keep the kick back into the tap small.
 XMWA1P wa n1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMWA2P wa a2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMWA1N wa n1 wan vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMWA2N wan a2 vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMWA2N wa a2 wan vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMWA1N wan n1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWB1P wb n2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMWB2P wb b2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMWB1N wb n2 wbn vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMWB2N wbn b2 vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMWB2N wb b2 wbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMWB1N wbn n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCwwa wa vss cparasitic c=3f
 XCwwb wb vss cparasitic c=3f
 
 * run input buffer, minimum load on the controller's flop
 XMRIP runb run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMRIN runb run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwrunb runb vss cparasitic c=1f
 
 * flop clock
 * sclk = NOR(zh, cn) rises only when the internal pz falls with the clock high, which is
-* inside T4, so en can change only after every gated signal is off
+* inside T4, so en can change only after every gated signal is off. While the clock is
+* low, XMS4P holds sn1 at vdd, since zh rising would otherwise kick it above the rail.
 XMS1P sn1 zh vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS2P sclk cn sn1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMS4P sn1 cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS1N sclk zh vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS2N sclk cn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS3P sclkb sclk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS3N sclkb sclk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCwsn1 sn1 vss cparasitic c=1f
+XCwsclk sclk vss cparasitic c=2f
+XCwsclkb sclkb vss cparasitic c=2f
 
 * run flop, master open while sclk is low
-* small devices, weak 0.5 um keepers
+* Small devices. The feedback gates open only while the input gates are shut, so the
+* keepers never fight a write and can be minimum length, which keeps their gate-drain
+* kick on m3 and s3 small.
 XMT1N runb sclkb m1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMT1P runb sclk m1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMM1P m2 m1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMM1N m2 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMM2P m3 m2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMM2N m3 m2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMM2P m3 m2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMM2N m3 m2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMT2N m3 sclk m1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMT2P m3 sclkb m1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCwm1 m1 vss cparasitic c=1f
+XCwm2 m2 vss cparasitic c=1f
+XCwm3 m3 vss cparasitic c=1f
 
 * slave, open while sclk is high
-* At power-up sclk is low and the strong forward inverter wins over the weak keeper, so
+* At power-up sclk is low and the strong forward inverter wins over the small keeper, so
 * s1 stays low and en comes up 0 (parked) until the first sample.
 XMT3N m2 sclk s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMT3P m2 sclkb s1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMM3P s2 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMM3N s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMM4P s3 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMM4N s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMM4P s3 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMM4N s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMT4N s3 sclkb s1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMT4P s3 sclk s1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCws1 s1 vss cparasitic c=2f
+XCws2 s2 vss cparasitic c=1f
+XCws3 s3 vss cparasitic c=1f
 
-* en buffer, drives seven gate inputs across the block within the pz low time
+* en buffer, drives the gated inputs across the block within the pz low time
 XMENP en s2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMENN en s2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCwen en vss cparasitic c=10f
@@ -123,19 +207,25 @@ XCwen en vss cparasitic c=10f
 * gpa falls through the 2 um NMOS (gate on vdd), which sets the rising edge, and gna
 * rises through the 2 um PMOS, which sets the falling edge. Long devices vary little
 * between the slow and fast corners. The opposite edges are fast, so one output device
-* is off well before the other turns on.
+* is off well before the other turns on; the 2 um NMOS pull gna down within 0.2 ns.
+* en changes only while wa is low, so ga1 and ha1 are held at vdd while en is low. At
+* slow the PMOS turns on late, hence 0.45 um on ga1, whose lower neighbour is weak.
 XMGA1P gpa wa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGA2P gpa en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGA1N gpa wa ga1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGA2N ga1 en ga2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGA3N ga2 vdd vss vss sg13_lv_nmos w=1.1u l=2u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XMGA4P ga1 en vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMHA3P ha2 vss vdd vdd sg13_lv_pmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 XMHA1P gna wa ha2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMHA2P gna en ha2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMHA1N gna wa ha1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMHA2N ha1 en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHA1N gna wa ha1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHA2N ha1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHA4P ha1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwgpa gpa vss cparasitic c=10f
 XCwgna gna vss cparasitic c=10f
+XCwga1 ga1 vss cparasitic c=1f
+XCwha1 ha1 vss cparasitic c=1f
 
 * pa output
 * about 40 ohm each way at slow (PMOS 42, NMOS 36), low enough that the flying
@@ -150,13 +240,17 @@ XMGB2P gpb en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMGB1N gpb wb gb1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGB2N gb1 en gb2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGB3N gb2 vdd vss vss sg13_lv_nmos w=1.1u l=2u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XMGB4P gb1 en vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMHB3P hb2 vss vdd vdd sg13_lv_pmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 XMHB1P gnb wb hb2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMHB2P gnb en hb2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMHB1N gnb wb hb1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMHB2N hb1 en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHB1N gnb wb hb1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHB2N hb1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHB4P hb1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwgpb gpb vss cparasitic c=10f
 XCwgnb gnb vss cparasitic c=10f
+XCwgb1 gb1 vss cparasitic c=1f
+XCwhb1 hb1 vss cparasitic c=1f
 
 * pb output, a copy of pa
 XMOBP pb gpb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
@@ -164,30 +258,46 @@ XMOBN pb gnb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u p
 XCwpb pb vss cparasitic c=10f
 
 * pd, low from tap 3 of phase A until the clock falls
-* the aux pulse ends on cb itself, the earliest sign that T1 is ending
+* The aux pulse ends on cb itself, the earliest sign that T1 is ending. The tap sits on
+* top, where the stack below it is held at ground or vdd at every instant; its NMOS is
+* 0.3 um to keep dg's rise from kicking the tap.
 XMDA1P dg cb vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMDA2P dg a3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMDA3P dg en vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMDA1N dg cb ds1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMDA2N ds1 a3 ds2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDA2N dg a3 ds1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDA1N ds1 cb ds2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDA3N ds2 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDA6P ds2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDA7P ds1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDA8P ds1 cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDA4P dp dg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDA4N dp dg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCwdg dg vss cparasitic c=1f
+XCwds1 ds1 vss cparasitic c=1f
+XCwds2 ds2 vss cparasitic c=1f
+XCwdp dp vss cparasitic c=1f
 
 * pd output, about 0.25 ns into six 70 fF aux capacitors
 XMDA5P pd dp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDA5N pd dp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCwpd pd vss cparasitic c=5f
 
-* pc, low from tap 3 of phase B until the clock rises
+* pc, low from tap 3 of phase B until the clock rises, a copy of pd
 XMCB1P cg cn vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMCB2P cg b3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMCB3P cg en vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMCB1N cg cn cs1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCB2N cs1 b3 cs2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCB2N cg b3 cs1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCB1N cs1 cn cs2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMCB3N cs2 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCB6P cs2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCB7P cs1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCB8P cs1 cn vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCB4P cp cg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCB4N cp cg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCwcg cg vss cparasitic c=1f
+XCwcs1 cs1 vss cparasitic c=1f
+XCwcs2 cs2 vss cparasitic c=1f
+XCwcp cp vss cparasitic c=1f
 
 * pc output, a copy of pd
 XMCB5P pc cp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -195,21 +305,27 @@ XMCB5N pc cp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XCwpc pc vss cparasitic c=5f
 
 * internal pz, high from each NAND output falling until tap 4 of that phase goes off
-* wide series NMOS, so the low pulse reaches ground at slow
+* The NAND outputs, which fall first, sit at the bottom, so no node is left at ground when
+* a tap falls. 0.6 um NMOS pull the low pulse to ground at slow and keep the kick back
+* into the taps small.
 XMZ1P zh n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMZ2P zh a4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMZ3P zh n2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMZ4P zh b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMZ1N zh n1 z1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMZ2N z1 a4 z2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMZ3N z2 n2 z3 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMZ4N z3 b4 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMZ2N zh a4 z1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMZ4N z1 b4 z2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMZ1N z2 n1 z3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMZ3N z3 n2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCwzh zh vss cparasitic c=2f
 
 * pz gate
 XMZ5P zn zh vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMZ6P zn en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMZ5N zn zh z5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMZ6N z5 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMZ8P z5 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCwzn zn vss cparasitic c=1f
+XCwz5 z5 vss cparasitic c=1f
 
 * pz output, about 0.1 ns into six 25 fF capacitors
 XMZ7P pz zn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -30,3 +30,51 @@ At slow (ss, 1.08 V, -40 C) the stage bench gave 4.5 uA at a burst step of 0.3 V
 ``z`` fell only to in - 0.45 V through a 15 fF capacitor, and ``Mq`` (0.5 um) left ``g``
 0.24 V above ``in``, so the push took ``Mi`` only 0.55 V past its source. ``Cz`` went to
 30 fF with a longer clamp (L = 0.5 um) and ``Mq`` to 1 um, which gave 12.7 uA at 0.3 V.
+
+Divider tap short of its share for a microsecond
+------------------------------------------------
+
+With four equal 1 pF speed-up capacitors (1 pF across the upper leg, 3 pF across the lower),
+a 10 mV step on the divider's top left the tap 5.7% short of its share after 50 ns and 11.7%
+short after 1 us (divider bench, tt). In start-up the comparator then saw 0.666 V with the
+output at 3.0 V, and the output overshot to 3.36 V. The kit's rppd model puts about 24 fF at
+each end of every 500 um unit, 0.58 pF on the upper leg, which takes charge from the tap
+while the resistors settle. To first order the upper leg acts as -C/6 across itself and both
+legs as +C/3 from the tap to ground, so the three lower capacitors were cut from 25.8 um to
+22.6 um square. The tap is now 0.2% off at 1 us, with a 13% overshoot of the step at 50 ns.
+
+Clock-chain nodes kicked past the rails
+---------------------------------------
+
+The regulation bench at tt put 1.545 V across the drain and source of ``XMA3N`` in the clock
+generator. ``a3`` went from -0.34 V to vdd + 0.34 V because the long inverter that drives it
+(L = 2.9 um) couples the fast ``a2`` edge through its own gate-drain capacitance into a node
+of about 5 fF, and its weak channel restores the node slowly. The run flop's keeper node ``m3``
+showed the same effect at 0.27 V, and several NMOS stack nodes sat below ground after their
+top device turned off. Each delay stage is now a minimum-length inverter starved by long
+always-on devices and loaded by MOS gate capacitors, so its own gate-drain capacitance is small
+against its load. Stacks were reordered or given a minimum PMOS that holds the inner node high
+while the path to ground is off, and the run flop's keepers went to minimum length. The clock
+generator bench now prints the largest excursion of any internal net past a rail: 68, 81 and
+76 mV at tt, slow and fast, against 344 mV before.
+
+First start-up cycles past 1.5 V
+--------------------------------
+
+The start-up bench at tt put 1.64 V between the gate and the well of stage 1's ``Mo_b`` at
+0.18 us. In the first cycles the burst step is over 1 V, the push took ``c`` far below x, and
+the 0.5 um clamp ``Mk1``/``Mk2`` dropped 0.8 V a diode at that current. At 2 um the clamp holds
+1.46 V, and the worst stage pair moved to stage 3: ``x`` went 0.85 V below an ``in`` that was
+itself collapsing while ``z`` stayed a threshold above ``in`` (``Mzh`` drain to source, 1.59 V).
+With the diode ``Mdi`` from ``in`` to x at 6 um instead of 2 um, the worst stage pair in
+start-up is 1.455 V (``Mi_b`` of stage 2, gate to bulk), at a cost of 0.1% more parasitic on
+x (stage bench, tt). All three runs are start-up benches at tt on the schematic.
+
+SR latch stack node below ground
+--------------------------------
+
+The comparator's SR latch of NAND gates let its NMOS stack node float whenever the top device
+was off. The falling gate of the bottom device then pushed the node to -0.19 V in the disable
+bench and -0.23 V in the comparator bench (tt), 1.37 V from the output above it, which scales
+past 1.5 V at fast. Swapping the stack order moved the kick to the other input. The latch is
+now two cross-coupled inverters set and reset by NMOS pull-downs, with no stack.
