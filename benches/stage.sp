@@ -57,10 +57,10 @@ save v(xs1.x_a) v(xs1.c_a) v(xs1.g_a) v(xs1.z_a)
 save v(xs2.x_a) v(xs2.c_a) v(xs2.g_a) v(xs2.z_a)
 save v(xs3.x_a) v(xs3.c_a) v(xs3.g_a) v(xs3.z_a)
 save v(out0) v(out1) v(out2) v(out3) @n.xs0.xmq_a.nsg13_lv_pmos[ids]
-save v(xs0.wi_a) v(xs0.wo_a) v(xs0.k_a) v(xs0.h_a)
-save v(xs1.wi_a) v(xs1.wo_a) v(xs1.k_a) v(xs1.h_a)
-save v(xs2.wi_a) v(xs2.wo_a) v(xs2.k_a) v(xs2.h_a)
-save v(xs3.wi_a) v(xs3.wo_a) v(xs3.k_a) v(xs3.h_a)
+save v(xs0.wi_a) v(xs0.wo_a) v(xs0.k_a)
+save v(xs1.wi_a) v(xs1.wo_a) v(xs1.k_a)
+save v(xs2.wi_a) v(xs2.wo_a) v(xs2.k_a)
+save v(xs3.wi_a) v(xs3.wo_a) v(xs3.k_a)
 tran 0.02n 200n 0
 
 * parasitic charge on the rising edge of pa, before the push, at e = 0
@@ -120,7 +120,7 @@ let iout_e10_ua = 1e6*q_out_e10/100n
 print iout_e10_ua
 
 * largest forward bias of any p+ diffusion into its switched well, over every burst step and the
-* settled cycles; wi holds the diffusions on in, x, g, z and h, wo those on out, x, c and k
+* settled cycles; wi holds the diffusions on in, x, g and z, wo those on out, x, c and k
 let junction_forward_mv = -1e3
 let junction_failures = 0
 let fwd = v(in0) - v(xs0.wi_a)
@@ -145,13 +145,6 @@ if fwdmax = -1
 end
 let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
 let fwd = v(xs0.z_a) - v(xs0.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.h_a) - v(xs0.wi_a)
 let fwdmax = -1
 meas tran fwdmax max fwd from=100n to=200n
 if fwdmax = -1
@@ -214,13 +207,6 @@ if fwdmax = -1
   let junction_failures = junction_failures + 1
 end
 let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.h_a) - v(xs1.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
 let fwd = v(out1) - v(xs1.wo_a)
 let fwdmax = -1
 meas tran fwdmax max fwd from=100n to=200n
@@ -277,13 +263,6 @@ if fwdmax = -1
   let junction_failures = junction_failures + 1
 end
 let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.h_a) - v(xs2.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
 let fwd = v(out2) - v(xs2.wo_a)
 let fwdmax = -1
 meas tran fwdmax max fwd from=100n to=200n
@@ -334,13 +313,6 @@ if fwdmax = -1
 end
 let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
 let fwd = v(xs3.z_a) - v(xs3.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.h_a) - v(xs3.wi_a)
 let fwdmax = -1
 meas tran fwdmax max fwd from=100n to=200n
 if fwdmax = -1

@@ -25,8 +25,10 @@ cload vout 0 50p
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options interp klu
+* 4.5 us covers the slowest start-up seen (3.1 us at slow) with margin; a run that has not
+* skipped by then gives no figure, which fails the row.
 .control
-tran 0.1n 6.5u 0 0.1n uic
+tran 0.1n 4.5u 0 0.1n uic
 write run.raw
 .endc
 .end

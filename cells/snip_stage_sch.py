@@ -40,10 +40,6 @@ BRANCH = [
      "presets g to in within the 1.2 ns pz pulse; at 0.5 um g stayed 0.24 V above in at slow"),
     ("Cg", "cap_cmim", {"plus": "g", "minus": "{gpush}"}, {"w": "5.2u", "l": "5.2u"},
      "40 fF, pushes g down by about 0.7 VDD"),
-    ("Mh1", "sg13_lv_pmos", {"d": "h", "g": "h", "s": "in", "b": "wi"}, {"w": "2u", "l": "0.13u", "ng": "1"},
-     "with Mh2, holds g within two thresholds of in; bites only at fast, where a start-up push put 1.57 V from g to the well"),
-    ("Mh2", "sg13_lv_pmos", {"d": "g", "g": "g", "s": "h", "b": "wi"}, {"w": "2u", "l": "0.13u", "ng": "1"},
-     "second diode of the clamp"),
 
     # per-branch z
     ("Mzh", "sg13_lv_pmos", {"d": "z", "g": "in", "s": "x", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
@@ -86,7 +82,7 @@ STAGE = [
 
 BRANCHES = {"a": {"p": "pa", "cpush": "pd", "gpush": "pc"},
             "b": {"p": "pb", "cpush": "pc", "gpush": "pd"}}
-LOCAL = {"x", "c", "g", "z", "wi", "wo", "k", "h"}
+LOCAL = {"x", "c", "g", "z", "wi", "wo", "k"}
 SYMBOLS = {"sg13_lv_pmos": "sg13g2_pr/sg13_lv_pmos.sym", "cap_cmim": "sg13g2_pr/cap_cmim.sym",
            "cparasitic": "sg13g2_pr/cap_cpara.sym"}
 

@@ -78,3 +78,24 @@ was off. The falling gate of the bottom device then pushed the node to -0.19 V i
 bench and -0.23 V in the comparator bench (tt), 1.37 V from the output above it, which scales
 past 1.5 V at fast. Swapping the stack order moved the kick to the other input. The latch is
 now two cross-coupled inverters set and reset by NMOS pull-downs, with no stack.
+
+No operating point at slow
+--------------------------
+
+The first whole run at slow (ss, 1.08 V, -40 C) stopped every warm-started bench (regulation,
+open loop, disable) before its first step: gmin and source stepping failed, and ngspice then
+reported a singular matrix at an rppd node and a time step too small. At -40 C the nodes that
+only capacitors touch (gates pushed by aux capacitors, switched wells, ``z``) have next to no
+leakage to fix them. The simulator option ``rshunt=1e12`` puts 1 TOhm from every node to
+ground, 3 pA at the output, and the operating point then converges at every corner.
+
+Input gate pushed too far in start-up at fast
+---------------------------------------------
+
+The whole run puts 1.566 V from the gate of stage 3's ``Mi_b`` to its well at 0.16 us in
+start-up at fast: the burst step of the first cycles adds to the full push of ``g``. Two
+diode-connected PMOS from ``in`` to ``g`` (2 um) brought the start-up bench at fast to 1.49 V,
+but in the next whole run the open-loop bench at slow climbed to 4.86 V with stage 1's output
+at 3.17 V and put 1.96 V across stage 1's ``Mi_b``, and the stage bench at slow lost a third of
+its current at a burst step of 0.3 V (9.0 against 12.7 uA). The clamp was taken out again, and
+the start-up pair at fast stays open. The cause of the open-loop rise was not found.
