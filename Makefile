@@ -43,8 +43,9 @@ sim: all
 
 # doc/startup.png and doc/regulation.png are generated here
 plots: all
-	-signoff sim signoff/snip.toml startup --corner tt --samples 0 --out build/plots/startup
-	-signoff sim signoff/snip.toml regulation --corner tt --samples 0 --out build/plots/regulation
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "the plots need the Python package matplotlib" >&2; exit 1; }
+	signoff sim signoff/snip.toml startup --corner tt --samples 0 --out build/plots/startup
+	signoff sim signoff/snip.toml regulation --corner tt --samples 0 --out build/plots/regulation
 	python3 doc/plots.py --startup build/plots/startup/spec/startup/tt/run.raw \
 	  --regulation build/plots/regulation/spec/regulation/tt/run.raw
 

@@ -24,7 +24,29 @@ only while the output is low.
 
 ## Results
 
-RESULTS
+All figures come from the schematic (the stages are not drawn yet), in the whole `signoff run`
+of commit d198885 on `signoff/snip.toml`. The mismatch row runs six fixed-seed samples a corner.
+The datasheet, `doc/datasheet.rst`, has the block figures and plots.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Mean output, nominal | 2.85 to 3.15 V | 3.003 V | 2.986 V | 3.018 V |
+| Mean output, six mismatch samples | 2.85 to 3.15 V | 2.982 to 3.013 V | 2.978 to 3.012 V | 3.001 to 3.022 V |
+| Ripple, peak to peak | 120 mV | 59 mV | 49 mV | 81 mV |
+| Start-up from zero | 6 us | 2.01 us | 3.06 us | 1.66 us |
+| Open-loop output, no load | 4.4 V at tt | 4.67 V | 4.47 V | 5.00 V |
+| Largest terminal pair, regulated | 1.5 V | 1.424 V | 1.333 V | 1.490 V |
+| Largest terminal pair, start-up | 1.5 V | 1.456 V | 1.460 V | 1.566 V |
+| Largest terminal pair, open loop | 1.5 V | 1.326 V | 1.309 V | 1.432 V |
+| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.369 V | 1.513 V | 1.470 V |
+| Efficiency | 25 % (40 % stretch at tt) | 43.3 % | 52.7 % | 37.5 % |
+| Input power | 160 uW at tt | 69 uW | 57 uW | 81 uW |
+| Divider current | 1 uA | 0.74 uA | 0.67 uA | 0.81 uA |
+| Model against transistors | 3 % | no model yet | no model yet | no model yet |
+
+
+The start-up pair at fast, the disable pair at slow and the model row are open and stand in
+`signoff/pending` with their reasons.
 
 ## Use
 
@@ -33,7 +55,7 @@ RESULTS
 | `make check` | builds the netlists and the controller, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim` | the regulation bench at tt (`CORNER=slow` or `fast` for the others), printing its figures |
 | `make ctrl-logic`, `make ctrl-flow` | the controller's testbench and its OpenROAD flow on their own |
-| `make plots` | the datasheet's plots from the last start-up and regulation runs at tt |
+| `make plots` | reruns the start-up and regulation benches at tt and redraws the datasheet's plots (needs matplotlib) |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
