@@ -185,10 +185,15 @@ def pair_max(devices, time, waves, mask):
     return best
 
 
+def pulse_rises(time, phase, high):
+    """Instants at which the phase rises through high/2."""
+    above = phase > high / 2
+    return time[1:][above[1:] & ~above[:-1]]
+
+
 def bursts(time, phase, high, period):
     """Lengths, in cycles, of the runs of consecutive phase pulses (rising crossings of high/2)."""
-    above = phase > high / 2
-    rises = time[1:][above[1:] & ~above[:-1]]
+    rises = pulse_rises(time, phase, high)
     if rises.size == 0:
         return []
     lengths, count = [], 1
@@ -203,8 +208,7 @@ def bursts(time, phase, high, period):
 
 def burst_starts(time, phase, high, period):
     """Instants of the first pulse of each burst (rising crossings of high/2 not preceded by a pulse within 1.5 periods)."""
-    above = phase > high / 2
-    rises = time[1:][above[1:] & ~above[:-1]]
+    rises = pulse_rises(time, phase, high)
     return [t for k, t in enumerate(rises) if k == 0 or t - rises[k - 1] > 1.5 * period]
 
 
@@ -276,7 +280,7 @@ def startup(time, waves, devices, args):
     reached = time[crossed[0]]
     pa = voltage(waves, args.phase)
     high = float(voltage(waves, "vdd_pin")[-1])
-    rises = time[1:][(pa[1:] > high / 2) & (pa[:-1] <= high / 2)]
+    rises = pulse_rises(time, pa, high)
     # a run that ends more than a cycle after its last pulse has skipped too
     pulses = [t for t in rises if t >= reached] + [time[-1] + args.period]
     skipped = [t + args.period for t, later in zip(pulses, pulses[1:]) if later - t > 1.5 * args.period]
