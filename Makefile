@@ -5,16 +5,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check test signoff sim tools plots clean
+.PHONY: all netlists check pending test signoff sim crossings tools plots clean
 
-all: netlists ctrl
+all: netlists
 
-include flow/ctrl.mk
+include layout/layout.mk
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
-	@for tool in ngspice xschem yosys iverilog signoff python3; do \
+	@for tool in ngspice xschem signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "$$tool not found on PATH" >&2; exit 1; }; done
 
 # stage schematic
@@ -36,10 +36,19 @@ test:
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: all test signoff
+# every open item, before the runs, so that CI shows them whatever the verdict
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+check: pending all test signoff
 
 sim: all
 	signoff sim signoff/snip.toml regulation --corner $(CORNER) --samples 0 --out build/sim
+
+# Each block's own bench at the crossings of the specified ranges, outside CI; writes doc/crossings.rst.
+crossings: all
+	python3 benches/crossings.py
 
 # doc/startup.png and doc/regulation.png are generated here
 plots: all

@@ -23,8 +23,12 @@ vscale scale 0 pwl(0 1 800n 1 850n 20)
 bload vout 0 i = 10u*v(scale)*tanh(v(vout)/0.1)
 cload vout 0 50p
 
-* start near the regulated state
-.ic v(vout)=3.0 v(xtop.xcore.mid1)=1.85 v(xtop.xcore.mid2)=2.45 v(xtop.fb)=0.75
+* start from the regulated state, as the regulation bench does
+.param mid1_ic={1.63-0.79*(vdd-1.2)} mid2_ic={2.24-0.92*(vdd-1.2)}
+.ic v(vout)=3.0 v(xtop.fb)=0.75 v(xtop.xcore.mid1)={mid1_ic} v(xtop.xcore.mid2)={mid2_ic}
+.ic v(xtop.xcore.xstage1.x_a)={vdd} v(xtop.xcore.xstage1.x_b)={vdd}
+.ic v(xtop.xcore.xstage2.x_a)={mid1_ic} v(xtop.xcore.xstage2.x_b)={mid1_ic}
+.ic v(xtop.xcore.xstage3.x_a)={mid2_ic} v(xtop.xcore.xstage3.x_b)={mid2_ic}
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns
 * KLU is about 10% faster here than the default sparse solver, with the same figures within

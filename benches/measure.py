@@ -221,6 +221,27 @@ def whole_bursts(time, phase, high, period, mask):
     return mask & (time >= starts[0] - period / 2) & (time < starts[-1] - period / 2)
 
 
+def burst_steps(time, waves, starts, flying, outputs, span):
+    """Burst step of each stage at each burst start: the largest x - out over the first span seconds of
+    the burst, before the output switch has carried the packet away."""
+    steps = []
+    for start in starts:
+        inside = (time >= start) & (time <= start + span)
+        if not inside.any():
+            raise MeasureError(f"no points in the {span:g} s after the burst at {start:g} s")
+        steps.append([float((voltage(waves, x)[inside] - voltage(waves, out)[inside]).max())
+                      for x, out in zip(flying, outputs)])
+    return steps
+
+
+def settled_drift(time, values, length, span):
+    """Mean over the last span seconds minus the mean over the span that ends length seconds earlier."""
+    end = time[-1]
+    late = window(time, end - span)
+    early = window(time, end - length - span, end - length)
+    return mean(time, values, late) - mean(time, values, early)
+
+
 def reverse_charge(time, drain, source, channel, mask, margin=0.1):
     """Charge through an input switch while x stands more than margin above in, which is the wrong way.
 
@@ -250,7 +271,8 @@ def regulation(time, waves, devices, args):
     vout = voltage(waves, "vout")
     vdd = voltage(waves, "vdd_pin")
     phase = voltage(waves, args.phase)
-    mask = window(time, args.start, args.stop)
+    span = window(time, args.start, args.stop)
+    mask = span
     # power and mean over whole burst periods, so that where the window ends does not weigh a burst
     mask = whole_bursts(time, phase, float(vdd[mask].mean()), args.period, mask)
     supply = -current(waves, "vsupply") * voltage(waves, "vdd_src")
@@ -269,7 +291,24 @@ def regulation(time, waves, devices, args):
     reverse = reverse_charge(time, voltage(waves, args.reverse_x), voltage(waves, args.reverse_in),
                              current(waves, args.reverse_device), mask)
     figures["mi_reverse_fc_per_cycle"] = 1e15 * reverse / max(1, sum(lengths))
-    return figures, mask
+
+    # a warm start must show that it settled: mean of the last whole burst period against the first
+    starts = burst_starts(time[span], phase[span], float(vdd[span].mean()), args.period)
+    if len(starts) < 3:
+        raise MeasureError(f"the window holds {len(starts)} burst starts, fewer than the three that two whole periods need")
+    first = (time >= starts[0]) & (time < starts[1])
+    last = (time >= starts[-2]) & (time < starts[-1])
+    figures["vout_drift_mv"] = 1e3 * (mean(time, vout, last) - mean(time, vout, first))
+
+    # burst steps over the whole run after the first pulses
+    pairs_from = window(time, args.pair_start)
+    starts = burst_starts(time[pairs_from], phase[pairs_from], float(vdd[-1]), args.period)
+    steps = burst_steps(time, waves, starts, args.flying, args.stage_out, args.step_span)
+    for start, row in zip(starts, steps):
+        print(f"burst at {start * 1e6:.4f} us: steps " + " ".join(f"{step:.3f}" for step in row) + " V")
+    for stage, column in enumerate(zip(*steps), start=1):
+        figures[f"burst_step_{stage}_max_v"] = max(column)
+    return figures, pairs_from
 
 
 def startup(time, waves, devices, args):
@@ -292,18 +331,35 @@ def startup(time, waves, devices, args):
 
 
 def openloop(time, waves, devices, args):
-    mask = window(time, args.start, args.stop)
-    return {"vout_v": mean(time, voltage(waves, "vout"), mask)}, window(time, args.pair_start)
+    """Output over the last cycles of a run started below it, and its drift over the last settle_span."""
+    vout = voltage(waves, "vout")
+    figures = {"vout_v": mean(time, vout, window(time, time[-1] - args.average)),
+               "vout_drift_mv": 1e3 * settled_drift(time, vout, args.settle_span, args.average)}
+    return figures, window(time, args.pair_start)
 
 
 def disable(time, waves, devices, args):
     """Pump disabled under load: pairs from the fall of en to the end, where the output must be near zero."""
     mask = window(time, args.start, args.stop)
     end = window(time, time[-1] - args.period, None)
-    return {"vout_end_v": mean(time, voltage(waves, "vout"), end)}, mask
+    enable = voltage(waves, args.enable)
+    high = float(voltage(waves, "vdd_pin")[-1])
+    falls = np.nonzero((enable[1:] < high / 2) & (enable[:-1] >= high / 2))[0]
+    if falls.size == 0:
+        raise MeasureError(f"{args.enable} never falls")
+    fall = time[falls[-1] + 1]
+    rises = pulse_rises(time, voltage(waves, args.phase), high)
+    return {"vout_end_v": mean(time, voltage(waves, "vout"), end),
+            "cycles_after_disable": int(np.sum(rises > fall))}, mask
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "openloop": openloop, "disable": disable}
+def stage(time, waves, devices, args):
+    """Stage bench: the deck prints its own figures; only the pair search is made here."""
+    return {}, window(time, args.start, args.stop)
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "openloop": openloop, "disable": disable,
+           "stage": stage}
 
 
 def main(argv=None):
@@ -314,20 +370,36 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="folder of the run (default $SIGNOFF_DIR or .)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the measuring window, s")
     parser.add_argument("--stop", type=float, default=None)
-    parser.add_argument("--pair-start", type=float, default=0.0,
-                        help="open loop: start of the pair window, after a warm start has settled, s")
+    parser.add_argument("--pair-start", type=float, default=100e-9,
+                        help="start of the pair window and the burst-step search, s")
+    parser.add_argument("--average", type=float, default=100e-9, help="open loop: span of the final mean, s")
+    parser.add_argument("--settle-span", type=float, default=500e-9,
+                        help="open loop: the drift is taken over this span before the end, s")
+    parser.add_argument("--flying", nargs="+", default=[f"xcore.xstage{k}.x_a" for k in (1, 2, 3)],
+                        help="flying node of branch A of each stage, for the burst steps")
+    parser.add_argument("--stage-out", nargs="+", default=["xcore.mid1", "xcore.mid2", "vout"],
+                        help="output of each stage, in the order of --flying")
+    parser.add_argument("--step-span", type=float, default=4e-9,
+                        help="span after a burst start in which the burst step is taken, s")
+    parser.add_argument("--enable", default="en", help="disable: node of the enable input")
     parser.add_argument("--load", type=float, default=10e-6, help="load current, A")
     parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--phase", default="xcore.pa", help="node of phase A, whose pulses count the pump's cycles")
     parser.add_argument("--reverse-device", default="@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]")
     parser.add_argument("--reverse-x", default="xcore.xstage2.x_a")
     parser.add_argument("--reverse-in", default="xcore.mid1")
+    parser.add_argument("--devices", default=None,
+                        help="regular expression on device paths: search the pairs of these MOS only")
     parser.add_argument("--band-low", type=float, default=2.85, help="lower edge of the regulation band, V")
     args = parser.parse_args(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, waves = read_raw(folder / args.raw)
         devices = mos_devices(folder / args.deck)
+        if args.devices:
+            devices = [device for device in devices if re.match(args.devices, device[0], re.I)]
+            if not devices:
+                raise MeasureError(f"no MOS matches {args.devices}")
         figures, pair_window = BENCHES[args.bench](time, waves, devices, args)
         volts, device, pair, instant = pair_max(devices, time, waves, pair_window)
     except (MeasureError, OSError) as error:

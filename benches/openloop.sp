@@ -14,11 +14,19 @@ rreg reg_src reg 1k
 
 * the comparator input sits at the reference, since no divider is fitted
 rfb vref fb 1k
+* No load: neither the 10 uA nor the 50 pF is fitted, so the output settles with the time
+* constant of the pump's output resistance and stage 3's reservoir.
 xcore vdd_pin 0 clk vref en reg fb vout snip_core
-cload vout 0 50p
 
-* start near the open-loop output
-.ic v(vout)=4.66 v(xcore.mid1)=2.44 v(xcore.mid2)=3.62
+* Start below the settled output: with no load the output falls only through leakage, so a
+* start above it would read high. Each flying node starts at its stage input; anywhere higher, the
+* first cycle would dump its excess charge into the 0.5 pF inner nodes and lift them past the
+* ceiling of k times vdd. The figure is taken at the end, with its drift.
+.param mid1_ic={1.8*vdd} mid2_ic={2.6*vdd}
+.ic v(vout)={3.4*vdd} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
+.ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
+.ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
+.ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.
@@ -26,7 +34,7 @@ cload vout 0 50p
 * 0.01% (regulation at tt)
 .options interp klu
 .control
-tran 0.1n 2.5u 0 0.1n
+tran 0.1n 2u 0 0.1n
 write run.raw
 .endc
 .end

@@ -22,8 +22,15 @@ xdivider divider_top fb 0 snip_divider
 iload vout 0 10u
 cload vout 0 50p
 
-* start near the regulated state
-.ic v(vout)=3.0 v(xcore.mid1)=1.85 v(xcore.mid2)=2.45 v(fb)=0.75
+* Start from the regulated state. Between bursts the inner nodes settle lower at higher supply
+* (mid1 1.72, 1.63 and 1.53 V, mid2 2.36, 2.24 and 2.14 V at slow, tt and fast at the end of
+* earlier runs of this bench), and each flying node sits near its stage input. Starting the flying
+* nodes anywhere else would dump their excess charge into the 0.5 pF inner nodes in the first cycle.
+.param mid1_ic={1.63-0.79*(vdd-1.2)} mid2_ic={2.24-0.92*(vdd-1.2)}
+.ic v(vout)=3.0 v(fb)=0.75 v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
+.ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
+.ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
+.ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.
@@ -32,7 +39,7 @@ cload vout 0 50p
 .options interp klu
 .control
 save all @n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]
-tran 0.1n 2.3u 0 0.1n
+tran 0.1n 1.6u 0 0.1n
 write run.raw
 .endc
 .end

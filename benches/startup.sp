@@ -15,9 +15,9 @@ rreg reg_src reg 1k
 
 xtop vdd_pin 0 clk vref en reg vout snip_top
 
-* The load resistor draws 10 uA at 3.0 V; an ideal current source would pull
-* the output below ground before the pump starts.
-rload vout 0 300k
+* 10 uA sink; the tanh holds it off near 0 V, where an ideal source would pull the output
+* below ground before the pump starts
+bload vout 0 i = 10u*tanh(v(vout)/0.1)
 cload vout 0 50p
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns

@@ -1,8 +1,7 @@
-* SNIP core: clock generator, three pump stages, comparator and controller
-.include ../build/ctrl/snip_ctrl.spice
+* SNIP core: clock generator with the run decision, three pump stages and the comparator
 
 .subckt snip_core vdd vss clk vref en reg fb vout
-xclkgen vdd vss clk run ck pa pb pc pd pz snip_clkgen
+xclkgen vdd vss clk en reg above ck pa pb pc pd pz snip_clkgen
 
 * pump
 xstage1 vdd mid1 pa pb pc pd pz vss snip_stage
@@ -11,7 +10,6 @@ xstage3 mid2 vout pa pb pc pd pz vss snip_stage
 
 * regulation
 xcomparator vdd vss ck fb vref above snip_comparator
-xctrl vdd vss ck en reg above run snip_ctrl
 
 * estimated wire loads
 * The phase lines run past all six flying capacitors, about 300 um each.
@@ -24,7 +22,6 @@ xwm1 mid1 vss cparasitic c=15f
 xwm2 mid2 vss cparasitic c=15f
 xwout vout vss cparasitic c=15f
 xwfb fb vss cparasitic c=5f
-xwrun run vss cparasitic c=3f
 xwab above vss cparasitic c=3f
 xwck ck vss cparasitic c=10f
 .ends snip_core

@@ -134,29 +134,69 @@ def run_bench(tmp_path, bench, time, waves, *extra):
     return measure.main([bench, "--dir", str(tmp_path), *extra])
 
 
-def test_regulation_figures(tmp_path, capsys):
-    # bursts start at 100 and 600 ns, so the window is cut to 75..575 ns, one period of the ripple
-    time, phase = pulses([100e-9, 150e-9, 600e-9], stop=1e-6)
+def regulation_waves(time, phase, vout):
     count = time.size
-    waves = {"vout": 3.0 + 0.02 * np.sin(2 * np.pi * time / 0.5e-6), "vdd_pin": np.full(count, 1.2),
-             "vdd_src": np.full(count, 1.2), "i(vsupply)": np.full(count, -100e-6),
-             "i(vdivider)": np.full(count, 0.75e-6), "xcore.pa": phase,
-             "xcore.xstage2.x_a": np.where(time < 0.5e-6, 2.0, 1.55), "xcore.mid1": np.full(count, 1.5),
-             "@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]": np.full(count, -3e-9),
-             "out": np.full(count, 1.0), "xtop.mid": np.full(count, -0.4), "vdd": np.full(count, 1.2)}
-    assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    high = phase > 0.6
+    return {"vout": vout, "vdd_pin": np.full(count, 1.2),
+            "vdd_src": np.full(count, 1.2), "i(vsupply)": np.full(count, -100e-6),
+            "i(vdivider)": np.full(count, 0.75e-6), "xcore.pa": phase,
+            "xcore.xstage1.x_a": np.where(high, 2.0, 1.5),
+            "xcore.xstage2.x_a": np.where(time < 0.5e-6, 2.0, 1.55), "xcore.mid1": np.full(count, 1.5),
+            "xcore.xstage3.x_a": np.where(high & (time > 0.5e-6), 3.7, 2.5), "xcore.mid2": np.full(count, 1.2),
+            "@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]": np.full(count, -3e-9),
+            "out": np.full(count, 1.0), "xtop.mid": np.full(count, -0.4), "vdd": np.full(count, 1.2)}
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_regulation_figures(tmp_path, capsys):
+    # bursts start at 120, 420 and 720 ns, so the window is cut to 95..695 ns, two periods of the ripple
+    time, phase = pulses([120e-9, 170e-9, 420e-9, 720e-9], stop=1e-6)
+    vout = 3.0 + 0.02 * np.sin(2 * np.pi * (time - 120e-9) / 0.3e-6)
+    assert run_bench(tmp_path, "regulation", time, regulation_waves(time, phase, vout), "--start", "0") == 0
+    printed = printed_figures(capsys)
     assert float(printed["vout_mean_v"]) == pytest.approx(3.0, abs=1e-4)
     assert float(printed["ripple_mv"]) == pytest.approx(40, rel=1e-3)
     assert float(printed["pin_uw"]) == pytest.approx(120, rel=1e-6)
     assert float(printed["efficiency_pct"]) == pytest.approx(25, rel=1e-3)
     assert float(printed["idiv_ua"]) == pytest.approx(0.75, rel=1e-6)
     assert float(printed["burst_cycles_max"]) == 2
-    assert float(printed["bursts"]) == 1
+    assert float(printed["bursts"]) == 2
+    assert float(printed["vout_drift_mv"]) == pytest.approx(0, abs=1e-3)
     assert float(printed["vpair_max_v"]) == pytest.approx(1.6)
-    # 3 nA for the 425 ns of the window in which x stands 0.5 V above in (not the later 50 mV),
-    # over the two cycles of the one burst in the window
-    assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.6375, rel=1e-2)
+    # 3 nA for the 405 ns of the window in which x stands 0.5 V above in (not the later 50 mV),
+    # over the three cycles of the two bursts in the window
+    assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.405, rel=1e-2)
+    # stage 1 is 0.5 V above its output in every burst, stage 2 0.8 V in the first burst only and
+    # stage 3 0.7 V in the later ones, so each maximum comes from a different burst
+    assert float(printed["burst_step_1_max_v"]) == pytest.approx(0.5)
+    assert float(printed["burst_step_2_max_v"]) == pytest.approx(0.8)
+    assert float(printed["burst_step_3_max_v"]) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("slope", [10e3, -10e3])
+def test_regulation_drift_keeps_its_sign(tmp_path, capsys, slope):
+    time, phase = pulses([120e-9, 420e-9, 720e-9], stop=1e-6)
+    vout = 3.0 + slope * time
+    assert run_bench(tmp_path, "regulation", time, regulation_waves(time, phase, vout), "--start", "0") == 0
+    # the last whole burst period is 300 ns after the first, so 10 mV/us gives 3 mV
+    assert float(printed_figures(capsys)["vout_drift_mv"]) == pytest.approx(3.0 * np.sign(slope), rel=1e-2)
+
+
+def test_regulation_with_too_few_bursts_fails(tmp_path, capsys):
+    time, phase = pulses([120e-9, 720e-9], stop=1e-6)
+    waves = regulation_waves(time, phase, np.full(time.size, 3.0))
+    assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 1
+    assert "fewer than the three" in capsys.readouterr().out
+
+
+def test_burst_steps_take_the_largest_gap_after_each_start():
+    time = np.linspace(0, 100e-9, 1001)
+    waves = {"x": np.where((time > 10e-9) & (time < 12e-9), 2.9, 2.0), "out": np.full(time.size, 2.5)}
+    steps = measure.burst_steps(time, waves, [10e-9, 50e-9], ["x"], ["out"], 4e-9)
+    assert steps == [[pytest.approx(0.4)], [pytest.approx(-0.5)]]
 
 
 def test_startup_time_is_the_first_skipped_cycle(tmp_path, capsys):
@@ -186,14 +226,57 @@ def test_missing_supply_current_fails(tmp_path, capsys):
 
 
 def test_disable_takes_pairs_after_en_falls_and_the_last_cycle(tmp_path, capsys):
-    time = np.linspace(0, 2e-6, 2001)
+    time = np.linspace(0, 2e-6, 20001)
     count = time.size
     # a 1.9 V spike before the window must not count; the 1.45 V one inside it must
     mid = np.where(np.abs(time - 0.3e-6) < 1e-9, -0.7, np.where(np.abs(time - 1.5e-6) < 1e-9, -0.25, 0.0))
+    phase = pulses([500e-9, 550e-9, 600e-9, 650e-9], step=1e-10, stop=2.00001e-6)[1][:count]
     waves = {"vout": np.clip(3.0 - (time - 1e-6) * 3e6, 0.2, 3.0), "out": np.zeros(count), "xtop.mid": mid,
-             "vdd": np.full(count, 1.2)}
-    assert run_bench(tmp_path, "disable", time, waves, "--start", "0.6e-6") == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+             "vdd": np.full(count, 1.2), "vdd_pin": np.full(count, 1.2), "xtop.xcore.pa": phase,
+             "en": np.where(time < 0.62e-6, 1.2, 0.0)}
+    assert run_bench(tmp_path, "disable", time, waves, "--start", "0.6e-6", "--phase", "xtop.xcore.pa") == 0
+    printed = printed_figures(capsys)
     assert float(printed["vout_end_v"]) == pytest.approx(0.2, abs=1e-6)
     assert float(printed["vpair_max_v"]) == pytest.approx(1.45)
     assert float(printed["vpair_at_us"]) == pytest.approx(1.5, abs=2e-3)
+    # en falls at 620 ns: only the pulse at 650 ns follows
+    assert float(printed["cycles_after_disable"]) == 1
+
+
+def test_disable_without_a_falling_enable_fails(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 1001)
+    count = time.size
+    waves = {"vout": np.full(count, 3.0), "out": np.zeros(count), "xtop.mid": np.zeros(count),
+             "vdd": np.full(count, 1.2), "vdd_pin": np.full(count, 1.2), "xcore.pa": np.zeros(count),
+             "en": np.full(count, 1.2)}
+    assert run_bench(tmp_path, "disable", time, waves) == 1
+    assert "never falls" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_openloop_reads_the_end_and_its_drift(tmp_path, capsys, direction):
+    # settles towards 4.6 V with a 0.4 us time constant from either side
+    time = np.linspace(0, 2e-6, 20001)
+    count = time.size
+    vout = 4.6 - direction * 0.3 * np.exp(-time / 0.4e-6)
+    waves = {"vout": vout, "out": np.zeros(count), "xtop.mid": np.zeros(count), "vdd": np.full(count, 1.2)}
+    assert run_bench(tmp_path, "openloop", time, waves) == 0
+    printed = printed_figures(capsys)
+    end = lambda t: 4.6 - direction * 0.3 * np.exp(-t / 0.4e-6)
+    expected = np.mean(end(np.linspace(1.9e-6, 2e-6, 1001)))
+    assert float(printed["vout_v"]) == pytest.approx(expected, abs=1e-5)
+    drift = 1e3 * (expected - np.mean(end(np.linspace(1.4e-6, 1.5e-6, 1001))))
+    assert float(printed["vout_drift_mv"]) == pytest.approx(drift, rel=1e-3)
+    assert np.sign(float(printed["vout_drift_mv"])) == direction
+
+
+def test_device_filter_keeps_only_the_named_block(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    count = time.size
+    waves = {"out": np.zeros(count), "xtop.mid": np.zeros(count), "vdd": np.full(count, 1.2)}
+    waves["xtop.mid"][20] = -1.4
+    waves["out"][50] = 1.45
+    # both PMOS see 2.6 V from gate to source; the NMOS alone sees 1.45 V at most
+    assert run_bench(tmp_path, "stage", time, waves, "--devices", r"^xtop\.xinv\.xmn") == 0
+    assert float(printed_figures(capsys)["vpair_max_v"]) == pytest.approx(1.45)
+    assert run_bench(tmp_path, "stage", time, waves, "--devices", "^nothing") == 1
