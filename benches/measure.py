@@ -242,16 +242,6 @@ def settled_drift(time, values, length, span):
     return mean(time, values, late) - mean(time, values, early)
 
 
-def reverse_charge(time, drain, source, channel, mask, margin=0.1):
-    """Charge through an input switch while x stands more than margin above in, which is the wrong way.
-
-    The margin leaves out the few tens of millivolts that x settles above in when the burst step is
-    near zero, since that charge is the parasitic share and not a gate that failed to follow x.
-    """
-    wrong = np.abs(channel) * (drain > source + margin)
-    return float(np.trapezoid(wrong[mask], time[mask]))
-
-
 def current(waves, source):
     for name in (f"i({source})", f"{source}#branch", source):
         if name in waves:
@@ -288,9 +278,6 @@ def regulation(time, waves, devices, args):
     lengths = bursts(time[mask], phase[mask], float(vdd[mask].mean()), args.period)
     figures["burst_cycles_max"] = max(lengths, default=0)
     figures["bursts"] = len(lengths)
-    reverse = reverse_charge(time, voltage(waves, args.reverse_x), voltage(waves, args.reverse_in),
-                             current(waves, args.reverse_device), mask)
-    figures["mi_reverse_fc_per_cycle"] = 1e15 * reverse / max(1, sum(lengths))
 
     # a warm start must show that it settled: mean of the last whole burst period against the first
     starts = burst_starts(time[span], phase[span], float(vdd[span].mean()), args.period)
@@ -385,9 +372,6 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=10e-6, help="load current, A")
     parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--phase", default="xcore.pa", help="node of phase A, whose pulses count the pump's cycles")
-    parser.add_argument("--reverse-device", default="@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]")
-    parser.add_argument("--reverse-x", default="xcore.xstage2.x_a")
-    parser.add_argument("--reverse-in", default="xcore.mid1")
     parser.add_argument("--devices", default=None,
                         help="regular expression on device paths: search the pairs of these MOS only")
     parser.add_argument("--band-low", type=float, default=2.85, help="lower edge of the regulation band, V")

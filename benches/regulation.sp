@@ -38,7 +38,6 @@ cload vout 0 50p
 * 0.01% (regulation at tt)
 .options interp klu
 .control
-save all @n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]
 tran 0.1n 1.6u 0 0.1n
 write run.raw
 .endc

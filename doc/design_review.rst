@@ -44,8 +44,7 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - breaks start-up at slow and the open-loop pair row
      - No chain between stages. ``Mp`` is gated by the stage's own ``in``; the dead-time preset
        of ``g`` uses a ``z`` node of each branch, coupled from ``pz``.
-     - ``regulation``, ``mi_reverse_fc_per_cycle`` (stage 2); ``stage`` bench,
-       ``mi_reverse_e0_fc`` and ``mi_reverse_e03_fc``
+     - ``stage`` bench, ``mi_reverse_e0_fc`` and ``mi_reverse_e03_fc``
    * - 5
      - A cross-gated pair joined the two flying nodes of a stage, which differ by VDD + e at the
        start of each half cycle.

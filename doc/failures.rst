@@ -99,3 +99,21 @@ but in the next whole run the open-loop bench at slow climbed to 4.86 V with sta
 at 3.17 V and put 1.96 V across stage 1's ``Mi_b``, and the stage bench at slow lost a third of
 its current at a burst step of 0.3 V (9.0 against 12.7 uA). The clamp was taken out again, and
 the start-up pair at fast stays open. The cause of the open-loop rise was not found.
+
+Warm starts that were not settled
+---------------------------------
+
+The open-loop bench at slow started at 3.89 V with only ``vout``, ``mid1`` and ``mid2`` set, and
+read 4.88 V with 2.01 V across stage 1's ``Mi_b``, above the ceiling of 4 x 1.08 V. The operating
+point leaves each flying node wherever leakage puts it between its stage's ``in`` and ``out``, so
+on the first rising phase a flying node that sat near ``out`` was lifted one supply above it and
+emptied its 2.5 pF into a 0.5 pF inner node. ``mid1`` went from 2.05 V to 3.04 V in one cycle
+and had no way down but leakage. This is also the open-loop rise noted above, whose cause had
+not been found. The regulation bench had the same fault in a milder form: at slow its inner
+nodes were still falling at the end of the window and it read 57.7% efficiency, because the
+pump was partly running on the charge of the start. Every warm start now sets each flying node
+to its stage input as well, the regulation and disable benches start the inner nodes where the
+regulation bench left them at each corner, and both benches print the drift of their figure.
+With that start the open-loop bench at slow reads 4.19 V with a drift of 4.2 mV over the last
+0.5 us and 1.17 V as its worst pair, and the regulation bench at slow 48.1% with a drift of
+2.5 mV (both on the schematic, this commit's benches at slow).

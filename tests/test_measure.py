@@ -143,7 +143,6 @@ def regulation_waves(time, phase, vout):
             "xcore.xstage1.x_a": np.where(high, 2.0, 1.5),
             "xcore.xstage2.x_a": np.where(time < 0.5e-6, 2.0, 1.55), "xcore.mid1": np.full(count, 1.5),
             "xcore.xstage3.x_a": np.where(high & (time > 0.5e-6), 3.7, 2.5), "xcore.mid2": np.full(count, 1.2),
-            "@n.xcore.xstage2.xmi_a.nsg13_lv_pmos[ids]": np.full(count, -3e-9),
             "out": np.full(count, 1.0), "xtop.mid": np.full(count, -0.4), "vdd": np.full(count, 1.2)}
 
 
@@ -166,9 +165,6 @@ def test_regulation_figures(tmp_path, capsys):
     assert float(printed["bursts"]) == 2
     assert float(printed["vout_drift_mv"]) == pytest.approx(0, abs=1e-3)
     assert float(printed["vpair_max_v"]) == pytest.approx(1.6)
-    # 3 nA for the 405 ns of the window in which x stands 0.5 V above in (not the later 50 mV),
-    # over the three cycles of the two bursts in the window
-    assert float(printed["mi_reverse_fc_per_cycle"]) == pytest.approx(0.405, rel=1e-2)
     # stage 1 is 0.5 V above its output in every burst, stage 2 0.8 V in the first burst only and
     # stage 3 0.7 V in the later ones, so each maximum comes from a different burst
     assert float(printed["burst_step_1_max_v"]) == pytest.approx(0.5)
