@@ -1,87 +1,82 @@
-* snip_clkgen bench: phases, dead times, edges, gating and supply current
+* snip_clkgen bench: run decision, phases and kicks with the three pump stages as load
 
-* supply ramps up from zero so that the start-up state is exercised
-vsup vsup 0 pwl(0 0 100n {vdd})
-rsup vsup vdd 1
-
-* 20 MHz clock, rising edges at multiples of 50 ns
+* supply and inputs ramp up from zero, so the power-up state of the register is exercised
+vsup vsup 0 pwl(0 0 20n {vdd})
+rsup vsup vdd 0.5
 vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 rclk clks clk 50
 
-* run as the controller would drive it (0.5 ns after ck rises), and at two odd instants:
-* mid T1 at 513.7 ns and late T3 at 687.3 ns
-vrun runs 0 pwl(0 0 250.5n 0 250.7n {vdd} 513.6n {vdd} 513.8n 0 687.2n 0 687.4n {vdd}
-+ 800.5n {vdd} 800.7n 0 850.5n 0 850.7n {vdd})
-rrun runs run 50
+* Run decision. The clock rises at k*50 ns and the register samples just after, in T4, so
+* cycle k should run while en is high at k*50 ns and either reg or above is low there. No
+* input moves within 10 ns of a rising clock edge. Edges at odd instants (mid T1 or T3) must
+* not cut a phase pulse.
+*   cycles 3 to 8: en high at 112.4 ns, reg low and above high, so every cycle runs
+*   cycles 9 to 12: en low at 437.7 ns, parked while the stage nodes are lifted (below)
+*   cycles 13 to 20: en high at 612.9 ns, reg high, above from the comparator's instant
+*   (5 ns after the falling clock) or mid T1: run, skip, run, skip, run, run, then reg low
+*   with above high (run), then reg high again (skip)
+*   cycles 21 and 22: en low at 1012.7 ns, parked with above and then reg low
+ven ens 0 pwl(0 0 20n 0 112.3n 0 112.5n {vdd} 437.6n {vdd} 437.8n 0 612.8n 0 613n {vdd}
++ 1012.6n {vdd} 1012.8n 0)
+ren ens en 1k
+vreg regs 0 pwl(0 0 520.2n 0 520.4n {vdd} 937.3n {vdd} 937.5n 0 987.5n 0 987.7n {vdd}
++ 1067.2n {vdd} 1067.4n 0)
+rreg regs reg 1k
+vabove aboves 0 pwl(0 0 20n {vdd} 560.2n {vdd} 560.4n 0 679.9n 0 680.1n {vdd} 729.9n {vdd}
++ 730.1n 0 762.5n 0 762.7n {vdd} 813.8n {vdd} 814n 0 929.9n 0 930.1n {vdd} 1029.9n {vdd}
++ 1030.1n 0)
+* the comparator holds above through the 0.3 um devices of its latch, about 5 kOhm
+rabove aboves above 5k
 
-xdut vdd 0 clk run ck pa pb pc pd pz snip_clkgen
+xdut vdd 0 clk en reg above ck pa pb pc pd pz snip_clkgen
 
-* comparator and controller clock pins
-xlck ck 0 cparasitic c=30f
+* comparator as the load on ck, deciding on fixed inputs
+vcmp cmpin 0 0.75
+xcmp vdd 0 ck cmpin cmpin cmpout snip_comparator
 
-* three flying capacitors per phase; their top plates see about 1 kOhm to a stiff node, a
-* stand-in for the charge-transfer switch. The bottom-plate parasitics return to the same
-* source so that vfa and vfb carry all of the load charge. The load sources sit at 0 V (the
-* capacitors are linear), so every node starts from zero and none is pushed during the ramp.
-vfa fa 0 0
-xfa1 ta1 pa cap_cmim w=40.8u l=40.8u
-xfa2 ta2 pa cap_cmim w=40.8u l=40.8u
-xfa3 ta3 pa cap_cmim w=40.8u l=40.8u
-rfa1 ta1 fa 1k
-rfa2 ta2 fa 1k
-rfa3 ta3 fa 1k
-xpa1 pa fa cparasitic c=15f
-xpa2 pa fa cparasitic c=15f
-xpa3 pa fa cparasitic c=15f
+* pump from all nodes at zero, 10 uA into 50 pF
+xstage1 vdd mid1 pa pb pc pd pz 0 snip_stage
+xstage2 mid1 mid2 pa pb pc pd pz 0 snip_stage
+xstage3 mid2 vout pa pb pc pd pz 0 snip_stage
+bload vout 0 i = 10u*tanh(v(vout)/0.1)
+cload vout 0 50p
 
-vfb fb 0 0
-xfb1 tb1 pb cap_cmim w=40.8u l=40.8u
-xfb2 tb2 pb cap_cmim w=40.8u l=40.8u
-xfb3 tb3 pb cap_cmim w=40.8u l=40.8u
-rfb1 tb1 fb 1k
-rfb2 tb2 fb 1k
-rfb3 tb3 fb 1k
-xpb1 pb fb cparasitic c=15f
-xpb2 pb fb cparasitic c=15f
-xpb3 pb fb cparasitic c=15f
+* wire loads as in snip_core
+xwpa pa 0 cparasitic c=40f
+xwpb pb 0 cparasitic c=40f
+xwpc pc 0 cparasitic c=25f
+xwpd pd 0 cparasitic c=25f
+xwpz pz 0 cparasitic c=25f
+xwm1 mid1 0 cparasitic c=15f
+xwm2 mid2 0 cparasitic c=15f
+xwout vout 0 cparasitic c=15f
+xwab above 0 cparasitic c=3f
+xwck ck 0 cparasitic c=10f
 
-* six 70 fF auxiliary capacitors on each of pc and pd
-vc cx 0 0
-xc1 cx pc cap_cmim w=6.8u l=6.8u
-xc2 cx pc cap_cmim w=6.8u l=6.8u
-xc3 cx pc cap_cmim w=6.8u l=6.8u
-xc4 cx pc cap_cmim w=6.8u l=6.8u
-xc5 cx pc cap_cmim w=6.8u l=6.8u
-xc6 cx pc cap_cmim w=6.8u l=6.8u
-vd dx 0 0
-xd1 dx pd cap_cmim w=6.8u l=6.8u
-xd2 dx pd cap_cmim w=6.8u l=6.8u
-xd3 dx pd cap_cmim w=6.8u l=6.8u
-xd4 dx pd cap_cmim w=6.8u l=6.8u
-xd5 dx pd cap_cmim w=6.8u l=6.8u
-xd6 dx pd cap_cmim w=6.8u l=6.8u
+* While parked in cycles 9 to 12 the stage nodes are pulled to their regulated levels
+* (3.0 V out), so that one transient covers the start-up kicks and the regulated cycles.
+vlift lift 0 pwl(0 0 470n 0 490n 1 590n 1 600n 0)
+blift1 mid1 0 i = v(lift)*(v(mid1) - {vdd + (3 - vdd)/3})/400
+blift2 mid2 0 i = v(lift)*(v(mid2) - {vdd + 2*(3 - vdd)/3})/400
+blift3 vout 0 i = v(lift)*(v(vout) - 3)/400
 
-* six 25 fF capacitors on pz
-vz zx 0 0
-xz1 zx pz cap_cmim w=4.08u l=4.08u
-xz2 zx pz cap_cmim w=4.08u l=4.08u
-xz3 zx pz cap_cmim w=4.08u l=4.08u
-xz4 zx pz cap_cmim w=4.08u l=4.08u
-xz5 zx pz cap_cmim w=4.08u l=4.08u
-xz6 zx pz cap_cmim w=4.08u l=4.08u
-
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns as in the
+* whole-circuit benches
+.options klu
 .control
-save v(vsup) v(clk) v(ck) v(pa) v(pb) v(pc) v(pd) v(pz) v(xdut.sclk) v(xdut.en) i(vsup) i(vfa) i(vfb) i(vc) i(vd) i(vz)
-* every internal net of the cell, for the excursion check
+save v(vsup) v(vdd) v(clk) v(ck) v(pa) v(pb) v(pc) v(pd) v(pz) v(xdut.sclk) v(xdut.go)
+save v(ens) v(regs) v(aboves) v(mid1) v(mid2) v(vout) i(vsup)
+* every internal net of the generator, for the excursion check
 set inner = ( cn cb n1 n2 na1 nb1 a1 a2 a3 a4 a5 a6 b1 b2 b3 b4 b5 b6
 + a1p a1n a2p a2n a3p a3n a4n a5p a5n a6n b1p b1n b2p b2n b3p b3n b4n b5p b5n b6n
-+ wa wb wan wbn runb sn1 sclk sclkb m1 m2 m3 s1 s2 s3 en gpa gna ga1 ga2 ha1 ha2
-+ gpb gnb gb1 gb2 hb1 hb2 dg ds1 ds2 dp cg cs1 cs2 cp zh z1 z2 z3 z5 zn )
-save v(vdd)
++ wa wb wan wbn ra ra1 runb rb1 sn1 sclk sclkb m1 m2 m3 s1 s2 s3 go
++ gpa gna ga1 ga2 ha1 ha2 sa ka gpb gnb gb1 gb2 hb1 hb2 sb kb
++ dg ds1 ds2 dp cg cs1 cs2 cp zh z1 z2 z3 z5 zn )
 foreach node $inner
   save v(xdut.$node)
 end
-tran 10p 1010n 0 20p uic
+tran 0.1n 1150n 0 0.1n uic
+write run.raw
 
 let failures = 0
 let vnom = -1
@@ -93,7 +88,7 @@ let vh = vnom/2
 let v10 = 0.1*vnom
 let v90 = 0.9*vnom
 
-* steady cycle: clock rises at 400 ns and 450 ns
+* steady cycle after the lift: the clock rises at 900 ns and 950 ns, both cycles run
 let tbf0 = -1
 let tar = -1
 let taf = -1
@@ -103,25 +98,25 @@ let tdf = -1
 let tdr = -1
 let tcf = -1
 let tcr = -1
-meas tran tbf0 when v(pb)=$&vh fall=1 td=395n > /dev/null
-meas tran tar when v(pa)=$&vh rise=1 td=400n > /dev/null
-meas tran taf when v(pa)=$&vh fall=1 td=400n > /dev/null
-meas tran tbr when v(pb)=$&vh rise=1 td=400n > /dev/null
-meas tran tbf when v(pb)=$&vh fall=1 td=440n > /dev/null
-meas tran tdf when v(pd)=$&vh fall=1 td=400n > /dev/null
-meas tran tdr when v(pd)=$&vh rise=1 td=400n > /dev/null
-meas tran tcf when v(pc)=$&vh fall=1 td=425n > /dev/null
-meas tran tcr when v(pc)=$&vh rise=1 td=425n > /dev/null
+meas tran tbf0 when v(pb)=$&vh fall=1 td=895n > /dev/null
+meas tran tar when v(pa)=$&vh rise=1 td=900n > /dev/null
+meas tran taf when v(pa)=$&vh fall=1 td=900n > /dev/null
+meas tran tbr when v(pb)=$&vh rise=1 td=900n > /dev/null
+meas tran tbf when v(pb)=$&vh fall=1 td=940n > /dev/null
+meas tran tdf when v(pd)=$&vh fall=1 td=900n > /dev/null
+meas tran tdr when v(pd)=$&vh rise=1 td=900n > /dev/null
+meas tran tcf when v(pc)=$&vh fall=1 td=925n > /dev/null
+meas tran tcr when v(pc)=$&vh rise=1 td=925n > /dev/null
 
-* pz around T4 (395 ns on) and T2 (420 ns on)
+* pz around T4 (895 ns on) and T2 (920 ns on)
 let tz4f = -1
 let tz4r = -1
 let tz2f = -1
 let tz2r = -1
-meas tran tz4f when v(pz)=$&vh fall=1 td=395n > /dev/null
-meas tran tz4r when v(pz)=$&vh rise=1 td=395n > /dev/null
-meas tran tz2f when v(pz)=$&vh fall=1 td=420n > /dev/null
-meas tran tz2r when v(pz)=$&vh rise=1 td=420n > /dev/null
+meas tran tz4f when v(pz)=$&vh fall=1 td=895n > /dev/null
+meas tran tz4r when v(pz)=$&vh rise=1 td=895n > /dev/null
+meas tran tz2f when v(pz)=$&vh fall=1 td=920n > /dev/null
+meas tran tz2r when v(pz)=$&vh rise=1 td=920n > /dev/null
 
 * flying-capacitor edges
 let par10 = -1
@@ -132,45 +127,46 @@ let pbr10 = -1
 let pbr90 = -1
 let pbf90 = -1
 let pbf10 = -1
-meas tran par10 when v(pa)=$&v10 rise=1 td=400n > /dev/null
-meas tran par90 when v(pa)=$&v90 rise=1 td=400n > /dev/null
-meas tran paf90 when v(pa)=$&v90 fall=1 td=420n > /dev/null
-meas tran paf10 when v(pa)=$&v10 fall=1 td=420n > /dev/null
-meas tran pbr10 when v(pb)=$&v10 rise=1 td=425n > /dev/null
-meas tran pbr90 when v(pb)=$&v90 rise=1 td=425n > /dev/null
-meas tran pbf90 when v(pb)=$&v90 fall=1 td=445n > /dev/null
-meas tran pbf10 when v(pb)=$&v10 fall=1 td=445n > /dev/null
+meas tran par10 when v(pa)=$&v10 rise=1 td=900n > /dev/null
+meas tran par90 when v(pa)=$&v90 rise=1 td=900n > /dev/null
+meas tran paf90 when v(pa)=$&v90 fall=1 td=920n > /dev/null
+meas tran paf10 when v(pa)=$&v10 fall=1 td=920n > /dev/null
+meas tran pbr10 when v(pb)=$&v10 rise=1 td=925n > /dev/null
+meas tran pbr90 when v(pb)=$&v90 rise=1 td=925n > /dev/null
+meas tran pbf90 when v(pb)=$&v90 fall=1 td=945n > /dev/null
+meas tran pbf10 when v(pb)=$&v10 fall=1 td=945n > /dev/null
 
-* run sampling instant against ck and phase A
+* sampling instant against ck and phase A
 let tck = -1
 let tsck = -1
 let tclk = -1
-meas tran tclk when v(clk)=$&vh rise=1 td=395n > /dev/null
-meas tran tck when v(ck)=$&vh rise=1 td=395n > /dev/null
-meas tran tsck when v(xdut.sclk)=$&vh rise=1 td=395n > /dev/null
+meas tran tclk when v(clk)=$&vh rise=1 td=895n > /dev/null
+meas tran tck when v(ck)=$&vh rise=1 td=895n > /dev/null
+meas tran tsck when v(xdut.sclk)=$&vh rise=1 td=895n > /dev/null
 
-* run enable reaches the gates before the first pz rise of each burst
-let tstart = vector(3)
-let tstart[0] = 240n
-let tstart[1] = 562n
-let tstart[2] = 812n
-let en_lead_ns = 1
+* go reaches the gates before the first pz rise of each burst
+let tstart = vector(4)
+let tstart[0] = 140n
+let tstart[1] = 640n
+let tstart[2] = 740n
+let tstart[3] = 840n
+let go_lead_ns = 1
 let w = 0
-while w lt 3
+while w lt 4
   let ts = tstart[w]
-  let ten = -1
+  let tgo = -1
   let tpz = -1
-  meas tran ten when v(xdut.en)=$&vh rise=1 td=$&ts > /dev/null
+  meas tran tgo when v(xdut.go)=$&vh rise=1 td=$&ts > /dev/null
   meas tran tpz when v(pz)=$&vh rise=1 td=$&ts > /dev/null
-  if ten lt 0 or tpz lt 0
+  if tgo lt 0 or tpz lt 0
     let failures = failures + 1
   end
-  if tpz - ten lt en_lead_ns
-    let en_lead_ns = tpz - ten
+  if tpz - tgo lt go_lead_ns
+    let go_lead_ns = tpz - tgo
   end
   let w = w + 1
 end
-let en_lead_ns = en_lead_ns*1e9
+let go_lead_ns = go_lead_ns*1e9
 
 let times = vector(24)
 let times[0] = tbf0
@@ -245,111 +241,187 @@ let ck_delay_ns = (tck - tclk)*1e9
 let sample_after_ck_ns = (tsck - tck)*1e9
 let sample_before_a_ns = (tar - tsck)*1e9
 
-* parked windows: the start-up ramp, the time after it, and the two parkings
-* (a measure that fails leaves its sentinel, which counts as activity)
+* Parked after the supply ramp. During the ramp itself the flying capacitors charge from
+* the supply through stage 1 before the drivers can hold pa and pb, which lifts them by
+* about 0.5 V; that is not a pulse of the generator.
 let parked_pulses = 0
 let hi_pa = vnom
 let hi_pb = vnom
 let hi_pz = vnom
-meas tran hi_pa max v(pa) from=0 to=110n > /dev/null
-meas tran hi_pb max v(pb) from=0 to=110n > /dev/null
-meas tran hi_pz max v(pz) from=0 to=110n > /dev/null
-if hi_pa gt v10 or hi_pb gt v10 or hi_pz gt v10
+let lo_pc = 0
+let lo_pd = 0
+meas tran hi_pa max v(pa) from=30n to=50n > /dev/null
+meas tran hi_pb max v(pb) from=30n to=50n > /dev/null
+meas tran hi_pz max v(pz) from=30n to=50n > /dev/null
+meas tran lo_pc min v(pc) from=30n to=50n > /dev/null
+meas tran lo_pd min v(pd) from=30n to=50n > /dev/null
+if hi_pa gt v10 or hi_pb gt v10 or hi_pz gt v10 or lo_pc lt v90 or lo_pd lt v90
   let parked_pulses = parked_pulses + 1
 end
-let from = vector(3)
-let upto = vector(3)
-let from[0] = 110n
-let upto[0] = 249n
-let from[1] = 562n
-let upto[1] = 699n
-let from[2] = 812n
-let upto[2] = 849n
-let w = 0
-while w lt 3
-  let f = from[w]
-  let u = upto[w]
-  let hi_pa = vnom
-  let hi_pb = vnom
-  let hi_pz = vnom
-  let lo_pc = 0
-  let lo_pd = 0
-  meas tran hi_pa max v(pa) from=$&f to=$&u > /dev/null
-  meas tran hi_pb max v(pb) from=$&f to=$&u > /dev/null
-  meas tran hi_pz max v(pz) from=$&f to=$&u > /dev/null
-  meas tran lo_pc min v(pc) from=$&f to=$&u > /dev/null
-  meas tran lo_pd min v(pd) from=$&f to=$&u > /dev/null
-  if hi_pa gt v10
-    let parked_pulses = parked_pulses + 1
-  end
-  if hi_pb gt v10
-    let parked_pulses = parked_pulses + 1
-  end
-  if hi_pz gt v10
-    let parked_pulses = parked_pulses + 1
-  end
-  if lo_pc lt v90
-    let parked_pulses = parked_pulses + 1
-  end
-  if lo_pd lt v90
-    let parked_pulses = parked_pulses + 1
-  end
-  let w = w + 1
-end
 
-* pulse census from 110 ns to 1001 ns: every output must cross 10% and 90% alike (no
-* runt), and show one pulse per enabled half cycle (11 enabled cycles in this schedule)
+* Pulse census, half cycle by half cycle from 50 ns. A pulse is a rising crossing of 25%
+* (pc and pd counted upside down), which the load's own kicks stay well below. A cycle
+* that runs shows exactly pa, pd and pz in its first half and pb, pc and pz in its second,
+* and a cycle that does not shows none. A cycle showing either pattern against the decision
+* taken from en, reg and above at its rising clock edge is a decision error, and one showing
+* neither is a cycle error. Pulses in a cycle with en low count as parked too.
+let v25 = 0.25*vnom
+let v75 = 0.75*vnom
 let t = time
 let n = length(t)
-let late = (t gt 110e-9) * (t lt 1001e-9)
-let late = late[1,n-1]
-let runt_pulses = 0
+let t1 = t[1,n-1]
 let cycle_errors = 0
-let k = 0
-while k lt 5
-  if k eq 0
-    let s = v(pa)
+let decision_errors = 0
+let runs = 0
+let cycles = 23
+let c = 1
+while c lt cycles
+  let tk = c*50n
+  let en_k = 0
+  let reg_k = 0
+  let above_k = 0
+  meas tran en_k find v(ens) at=$&tk > /dev/null
+  meas tran reg_k find v(regs) at=$&tk > /dev/null
+  meas tran above_k find v(aboves) at=$&tk > /dev/null
+  let expect = 0
+  if en_k gt vh and (reg_k lt vh or above_k lt vh)
+    let expect = 1
+    let runs = runs + 1
   end
-  if k eq 1
-    let s = v(pb)
+  let pattern_run = 1
+  let pattern_park = 1
+  let h = 0
+  while h lt 2
+    let inside = (t1 gt tk + h*25n) * (t1 le tk + (h + 1)*25n)
+    let s = 0
+    while s lt 5
+      if s eq 0
+        let wave = v(pa)
+      end
+      if s eq 1
+        let wave = v(pb)
+      end
+      if s eq 2
+        let wave = vnom - v(pc)
+      end
+      if s eq 3
+        let wave = vnom - v(pd)
+      end
+      if s eq 4
+        let wave = v(pz)
+      end
+      let a25 = wave gt v25
+      let u25 = (a25[1,n-1] - a25[0,n-2]) gt 0
+      let n25 = floor(mean(u25*inside)*(n-1) + 0.5)
+      if en_k lt vh
+        let parked_pulses = parked_pulses + n25
+      end
+      * pa, pd and pz belong to the first half, pb, pc and pz to the second
+      let due = 0
+      if s eq 4 or (h eq 0 and (s eq 0 or s eq 3)) or (h eq 1 and (s eq 1 or s eq 2))
+        let due = 1
+      end
+      if n25 ne due
+        let pattern_run = 0
+      end
+      if n25 ne 0
+        let pattern_park = 0
+      end
+      let s = s + 1
+    end
+    let h = h + 1
   end
-  if k eq 2
-    let s = vnom - v(pc)
+  if pattern_run eq 0 and pattern_park eq 0
+    let cycle_errors = cycle_errors + 1
   end
-  if k eq 3
-    let s = vnom - v(pd)
+  if (pattern_run eq 1 and expect eq 0) or (pattern_park eq 1 and expect eq 1)
+    let decision_errors = decision_errors + 1
   end
-  if k eq 4
-    let s = v(pz)
-  end
-  let a10 = s gt v10
-  let a90 = s gt v90
-  let u10 = (a10[1,n-1] - a10[0,n-2]) gt 0
-  let u90 = (a90[1,n-1] - a90[0,n-2]) gt 0
-  let c10 = floor(mean(u10*late)*(n-1) + 0.5)
-  let c90 = floor(mean(u90*late)*(n-1) + 0.5)
-  let runt_pulses = runt_pulses + abs(c10 - c90)
-  let expect = 11
-  if k eq 4
-    let expect = 22
-  end
-  let cycle_errors = cycle_errors + abs(c90 - expect)
-  let k = k + 1
+  let c = c + 1
+end
+if runs ne 11
+  let failures = failures + 1
 end
 
-* narrowest main and aux pulse over the whole run, so that no cycle is cut
+* runts: pulses from 50 ns on that do not reach 90% before falling back through 25%
+let runt_pulses = 0
+let s = 0
+while s lt 5
+  if s eq 0
+    let wave = v(pa)
+  end
+  if s eq 1
+    let wave = v(pb)
+  end
+  if s eq 2
+    let wave = vnom - v(pc)
+  end
+  if s eq 3
+    let wave = vnom - v(pd)
+  end
+  if s eq 4
+    let wave = v(pz)
+  end
+  let late = t1 gt 50n
+  let a25 = wave gt v25
+  let u25 = (a25[1,n-1] - a25[0,n-2]) gt 0
+  let pulses = floor(mean(u25*late)*(n-1) + 0.5)
+  let k = 1
+  while k le pulses
+    let t_up = -1
+    let t_down = -1
+    let peak = 0
+    if s eq 0
+      meas tran t_up when v(pa)=$&v25 rise=$&k td=50n > /dev/null
+      meas tran t_down when v(pa)=$&v25 fall=1 td=$&t_up > /dev/null
+      meas tran peak max v(pa) from=$&t_up to=$&t_down > /dev/null
+    end
+    if s eq 1
+      meas tran t_up when v(pb)=$&v25 rise=$&k td=50n > /dev/null
+      meas tran t_down when v(pb)=$&v25 fall=1 td=$&t_up > /dev/null
+      meas tran peak max v(pb) from=$&t_up to=$&t_down > /dev/null
+    end
+    if s eq 2
+      meas tran t_up when v(pc)=$&v75 fall=$&k td=50n > /dev/null
+      meas tran t_down when v(pc)=$&v75 rise=1 td=$&t_up > /dev/null
+      meas tran peak min v(pc) from=$&t_up to=$&t_down > /dev/null
+      let peak = vnom - peak
+    end
+    if s eq 3
+      meas tran t_up when v(pd)=$&v75 fall=$&k td=50n > /dev/null
+      meas tran t_down when v(pd)=$&v75 rise=1 td=$&t_up > /dev/null
+      meas tran peak min v(pd) from=$&t_up to=$&t_down > /dev/null
+      let peak = vnom - peak
+    end
+    if s eq 4
+      meas tran t_up when v(pz)=$&v25 rise=$&k td=50n > /dev/null
+      meas tran t_down when v(pz)=$&v25 fall=1 td=$&t_up > /dev/null
+      meas tran peak max v(pz) from=$&t_up to=$&t_down > /dev/null
+    end
+    if t_up lt 0 or t_down lt 0
+      let failures = failures + 1
+    end
+    if peak lt v90
+      let runt_pulses = runt_pulses + 1
+    end
+    let k = k + 1
+  end
+  let s = s + 1
+end
+
+* narrowest main and aux pulse over every run cycle, so that no cycle is cut
 let phase_width_min_ns = 1
 let aux_width_min_ns = 1
 let k = 1
-while k lt 12
+while k le runs
   let w1 = -1
   let w2 = -1
   let w3 = -1
   let w4 = -1
-  meas tran w1 when v(pa)=$&vh rise=$&k td=110n > /dev/null
-  meas tran w2 when v(pa)=$&vh fall=$&k td=110n > /dev/null
-  meas tran w3 when v(pb)=$&vh rise=$&k td=110n > /dev/null
-  meas tran w4 when v(pb)=$&vh fall=$&k td=110n > /dev/null
+  meas tran w1 when v(pa)=$&vh rise=$&k td=100n > /dev/null
+  meas tran w2 when v(pa)=$&vh fall=$&k td=100n > /dev/null
+  meas tran w3 when v(pb)=$&vh rise=$&k td=100n > /dev/null
+  meas tran w4 when v(pb)=$&vh fall=$&k td=100n > /dev/null
   if w1 lt 0 or w2 lt 0 or w3 lt 0 or w4 lt 0
     let failures = failures + 1
   end
@@ -363,10 +435,10 @@ while k lt 12
   let w2 = -1
   let w3 = -1
   let w4 = -1
-  meas tran w1 when v(pd)=$&vh fall=$&k td=110n > /dev/null
-  meas tran w2 when v(pd)=$&vh rise=$&k td=110n > /dev/null
-  meas tran w3 when v(pc)=$&vh fall=$&k td=110n > /dev/null
-  meas tran w4 when v(pc)=$&vh rise=$&k td=110n > /dev/null
+  meas tran w1 when v(pd)=$&vh fall=$&k td=100n > /dev/null
+  meas tran w2 when v(pd)=$&vh rise=$&k td=100n > /dev/null
+  meas tran w3 when v(pc)=$&vh fall=$&k td=100n > /dev/null
+  meas tran w4 when v(pc)=$&vh rise=$&k td=100n > /dev/null
   if w1 lt 0 or w2 lt 0 or w3 lt 0 or w4 lt 0
     let failures = failures + 1
   end
@@ -381,38 +453,57 @@ end
 let phase_width_min_ns = phase_width_min_ns*1e9
 let aux_width_min_ns = aux_width_min_ns*1e9
 
-* supply current over four enabled cycles, the share that charges the bench loads, and
-* the current while parked
+* supply current of the generator over two running cycles, which includes the charge it
+* moves into the stages, and while parked
 let iavg = 1
-let iload = -1
 let ipark = 1
-meas tran iavg avg i(vsup) from=300n to=500n > /dev/null
-meas tran ipark avg i(vsup) from=600n to=650n > /dev/null
+meas tran iavg avg i(vsup) from=850n to=950n > /dev/null
+meas tran ipark avg i(vsup) from=1100n to=1150n > /dev/null
 let idd_ua = -iavg*1e6
-let qa = (i(vfa) + abs(i(vfa)))/2
-let qb = (i(vfb) + abs(i(vfb)))/2
-let qc = (i(vc) + abs(i(vc)))/2
-let qd = (i(vd) + abs(i(vd)))/2
-let qz = (i(vz) + abs(i(vz)))/2
-let qload = qa + qb + qc + qd + qz
-meas tran iload avg qload from=300n to=500n > /dev/null
-let idd_load_ua = iload*1e6
-let idd_cell_ua = idd_ua - idd_load_ua
 let idd_parked_ua = -ipark*1e6
-if iavg gt 0 or ipark gt 0 or iload lt 0
+if iavg gt 0 or ipark gt 0
   let failures = failures + 1
 end
 
-* largest excursion of an internal net above vdd or below ground, whole run
+* largest excursion past a rail, whole run: the phase lines, and every internal net
+let phase_excursion_mv = 0
+let k = 0
+while k lt 5
+  if k eq 0
+    let wave = v(pa)
+  end
+  if k eq 1
+    let wave = v(pb)
+  end
+  if k eq 2
+    let wave = v(pc)
+  end
+  if k eq 3
+    let wave = v(pd)
+  end
+  if k eq 4
+    let wave = v(pz)
+  end
+  let high = vecmax(wave - v(vdd))
+  let low = vecmax(-wave)
+  if high gt phase_excursion_mv
+    let phase_excursion_mv = high
+  end
+  if low gt phase_excursion_mv
+    let phase_excursion_mv = low
+  end
+  let k = k + 1
+end
+let phase_excursion_mv = phase_excursion_mv*1e3
 let node_excursion_mv = 0
 foreach node $inner
-  let above = vecmax(v(xdut.$node) - v(vdd))
-  let below = vecmax(-v(xdut.$node))
-  if above gt node_excursion_mv
-    let node_excursion_mv = above
+  let high = vecmax(v(xdut.$node) - v(vdd))
+  let low = vecmax(-v(xdut.$node))
+  if high gt node_excursion_mv
+    let node_excursion_mv = high
   end
-  if below gt node_excursion_mv
-    let node_excursion_mv = below
+  if low gt node_excursion_mv
+    let node_excursion_mv = low
   end
 end
 let node_excursion_mv = node_excursion_mv*1e3
@@ -431,16 +522,16 @@ echo "edge_pb_fall_ns = $&edge_pb_fall_ns"
 echo "ck_delay_ns = $&ck_delay_ns"
 echo "sample_after_ck_ns = $&sample_after_ck_ns"
 echo "sample_before_a_ns = $&sample_before_a_ns"
-echo "en_lead_ns = $&en_lead_ns"
+echo "go_lead_ns = $&go_lead_ns"
 echo "parked_pulses = $&parked_pulses"
 echo "runt_pulses = $&runt_pulses"
 echo "cycle_errors = $&cycle_errors"
+echo "decision_errors = $&decision_errors"
 echo "phase_width_min_ns = $&phase_width_min_ns"
 echo "aux_width_min_ns = $&aux_width_min_ns"
 echo "idd_ua = $&idd_ua"
-echo "idd_load_ua = $&idd_load_ua"
-echo "idd_cell_ua = $&idd_cell_ua"
 echo "idd_parked_ua = $&idd_parked_ua"
+echo "phase_excursion_mv = $&phase_excursion_mv"
 echo "node_excursion_mv = $&node_excursion_mv"
 .endc
 

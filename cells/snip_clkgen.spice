@@ -1,6 +1,6 @@
 * snip_clkgen: four-phase clock generator with run gating and capacitor drivers
 
-.subckt snip_clkgen vdd vss clk run ck pa pb pc pd pz
+.subckt snip_clkgen vdd vss clk en reg above ck pa pb pc pd pz
 
 * Several stacks below carry a small PMOS from an internal node to vdd, gated like the
 * NMOS under that node. It holds the node high whenever the path to vss is off, so the
@@ -147,14 +147,31 @@ XMWB1N wbn n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XCwwa wa vss cparasitic c=3f
 XCwwb wb vss cparasitic c=3f
 
-* run input buffer, minimum load on the controller's flop
-XMRIP runb run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMRIN runb run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* run decision
+* The register takes runb = NAND(en, NAND(reg, above)): park while en is low, run every
+* cycle while reg is low, otherwise run the next cycle only while above is low. Each NMOS
+* stack node has a small PMOS to vdd gated like the NMOS below it, so it is held high
+* whenever the path to vss is off. In both stacks the upper device takes an input port.
+* With ra on the upper device, en falling lifted its source and drain together and kicked
+* ra 100 mV above vdd at cold_high, so ra drives the lower one.
+XMRA1P ra reg vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRA2P ra above vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRA1N ra reg ra1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRA2N ra1 above vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRA3P ra1 above vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRB1P runb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRB2P runb ra vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRB1N runb en rb1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRB2N rb1 ra vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRB3P rb1 ra vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCwra ra vss cparasitic c=1f
+XCwra1 ra1 vss cparasitic c=1f
+XCwrb1 rb1 vss cparasitic c=1f
 XCwrunb runb vss cparasitic c=1f
 
 * flop clock
 * sclk = NOR(zh, cn) rises only when the internal pz falls with the clock high, which is
-* inside T4, so en can change only after every gated signal is off. While the clock is
+* inside T4, so go can change only after every gated signal is off. While the clock is
 * low, XMS4P holds sn1 at vdd, since zh rising would otherwise kick it above the rail.
 XMS1P sn1 zh vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS2P sclk cn sn1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -185,7 +202,7 @@ XCwm3 m3 vss cparasitic c=1f
 
 * slave, open while sclk is high
 * At power-up sclk is low and the strong forward inverter wins over the small keeper, so
-* s1 stays low and en comes up 0 (parked) until the first sample.
+* s1 stays low and go comes up 0 (parked) until the first sample.
 XMT3N m2 sclk s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMT3P m2 sclkb s1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMM3P s2 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -198,30 +215,30 @@ XCws1 s1 vss cparasitic c=2f
 XCws2 s2 vss cparasitic c=1f
 XCws3 s3 vss cparasitic c=1f
 
-* en buffer, drives the gated inputs across the block within the pz low time
-XMENP en s2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMENN en s2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCwen en vss cparasitic c=10f
+* go buffer, drives the gated inputs across the block within the pz low time
+XMENP go s2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENN go s2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCwgo go vss cparasitic c=10f
 
 * pa predrivers
 * gpa falls through the 2 um NMOS (gate on vdd), which sets the rising edge, and gna
 * rises through the 2 um PMOS, which sets the falling edge. Long devices vary little
 * between the slow and fast corners. The opposite edges are fast, so one output device
 * is off well before the other turns on; the 2 um NMOS pull gna down within 0.2 ns.
-* en changes only while wa is low, so ga1 and ha1 are held at vdd while en is low. At
+* go changes only while wa is low, so ga1 and ha1 are held at vdd while go is low. At
 * slow the PMOS turns on late, hence 0.45 um on ga1, whose lower neighbour is weak.
 XMGA1P gpa wa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA2P gpa en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGA2P gpa go vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGA1N gpa wa ga1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMGA2N ga1 en ga2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMGA2N ga1 go ga2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGA3N ga2 vdd vss vss sg13_lv_nmos w=1.1u l=2u as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMGA4P ga1 en vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMGA4P ga1 go vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMHA3P ha2 vss vdd vdd sg13_lv_pmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 XMHA1P gna wa ha2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMHA2P gna en ha2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMHA2P gna go ha2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMHA1N gna wa ha1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHA2N ha1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHA4P ha1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHA2N ha1 go vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHA4P ha1 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwgpa gpa vss cparasitic c=10f
 XCwgna gna vss cparasitic c=10f
 XCwga1 ga1 vss cparasitic c=1f
@@ -234,19 +251,34 @@ XMOAP pa gpa vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.6
 XMOAN pa gna vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XCwpa pa vss cparasitic c=10f
 
+* pa keeper
+* The output NMOS is switched off fast, ahead of the slow gpa ramp, so pa used to float for
+* about 0.4 ns before each rise while the stages still drew from it (0.22 V below ground at
+* cold_high start-up). The 3 um keeper holds pa until the output PMOS conducts. sa is a
+* 6 um replica of that PMOS against a weak NMOS, so the keeper lets go at the PMOS threshold
+* at every corner, and the crossover is about 95 fC per rise at fast. The weak NMOS brings
+* the keeper back only late in the fall, which leaves the falling edge as it was.
+XMKA1P sa gpa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMKA1N sa gpa vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKA2P ka sa vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKA2N ka sa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOAK pa ka vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCwsa sa vss cparasitic c=1f
+XCwka ka vss cparasitic c=2f
+
 * pb predrivers, a copy of pa
 XMGB1P gpb wb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGB2P gpb en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGB2P gpb go vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGB1N gpb wb gb1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMGB2N gb1 en gb2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMGB2N gb1 go gb2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMGB3N gb2 vdd vss vss sg13_lv_nmos w=1.1u l=2u as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMGB4P gb1 en vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMGB4P gb1 go vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMHB3P hb2 vss vdd vdd sg13_lv_pmos w=2.3u l=2u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 XMHB1P gnb wb hb2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMHB2P gnb en hb2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMHB2P gnb go hb2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMHB1N gnb wb hb1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHB2N hb1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHB4P hb1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHB2N hb1 go vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHB4P hb1 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwgpb gpb vss cparasitic c=10f
 XCwgnb gnb vss cparasitic c=10f
 XCwgb1 gb1 vss cparasitic c=1f
@@ -257,50 +289,62 @@ XMOBP pb gpb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.6
 XMOBN pb gnb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XCwpb pb vss cparasitic c=10f
 
+* pb keeper, a copy of pa's
+XMKB1P sb gpb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMKB1N sb gpb vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKB2P kb sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKB2N kb sb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOBK pb kb vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCwsb sb vss cparasitic c=1f
+XCwkb kb vss cparasitic c=2f
+
 * pd, low from tap 3 of phase A until the clock falls
 * The aux pulse ends on cb itself, the earliest sign that T1 is ending. The tap sits on
 * top, where the stack below it is held at ground or vdd at every instant; its NMOS is
 * 0.3 um to keep dg's rise from kicking the tap.
 XMDA1P dg cb vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMDA2P dg a3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMDA3P dg en vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDA3P dg go vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMDA2N dg a3 ds1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDA1N ds1 cb ds2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMDA3N ds2 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMDA6P ds2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDA7P ds1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDA3N ds2 go vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDA6P ds2 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDA7P ds1 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDA8P ds1 cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDA4P dp dg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDA4N dp dg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDA4P dp dg vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDA4N dp dg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCwdg dg vss cparasitic c=1f
 XCwds1 ds1 vss cparasitic c=1f
 XCwds2 ds2 vss cparasitic c=1f
 XCwdp dp vss cparasitic c=1f
 
-* pd output, about 0.25 ns into six 70 fF aux capacitors
-XMDA5P pd dp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pd output, about 0.25 ns into six 35 to 40 fF aux capacitors
+* Their top plates (c, g) follow the flying nodes up while pd is high, and the charge comes
+* back through the PMOS, so it is 12 um: with 4 um pd was lifted 167 mV above vdd at
+* cold_high. The inverter in front is doubled for the larger gate.
+XMDA5P pd dp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMDA5N pd dp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCwpd pd vss cparasitic c=5f
 
 * pc, low from tap 3 of phase B until the clock rises, a copy of pd
 XMCB1P cg cn vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMCB2P cg b3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMCB3P cg en vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMCB3P cg go vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMCB2N cg b3 cs1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMCB1N cs1 cn cs2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCB3N cs2 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCB6P cs2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCB7P cs1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCB3N cs2 go vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCB6P cs2 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCB7P cs1 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCB8P cs1 cn vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMCB4P cp cg vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB4N cp cg vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCB4P cp cg vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCB4N cp cg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCwcg cg vss cparasitic c=1f
 XCwcs1 cs1 vss cparasitic c=1f
 XCwcs2 cs2 vss cparasitic c=1f
 XCwcp cp vss cparasitic c=1f
 
 * pc output, a copy of pd
-XMCB5P pc cp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCB5P pc cp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMCB5N pc cp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCwpc pc vss cparasitic c=5f
 
@@ -319,16 +363,18 @@ XMZ3N z3 n2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=
 XCwzh zh vss cparasitic c=2f
 
 * pz gate
-XMZ5P zn zh vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMZ6P zn en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMZ5N zn zh z5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMZ6N z5 en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMZ8P z5 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMZ5P zn zh vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMZ6P zn go vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMZ5N zn zh z5 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMZ6N z5 go vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMZ8P z5 go vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwzn zn vss cparasitic c=1f
 XCwz5 z5 vss cparasitic c=1f
 
-* pz output, about 0.1 ns into six 25 fF capacitors
-XMZ7P pz zn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pz output, about 0.1 ns into six 30 fF capacitors
+* z follows the flying nodes up while pz is high, so the PMOS is 6 um (4 um let pz rise
+* 97 mV above vdd at cold_high start-up) and the gate in front is a third wider.
+XMZ7P pz zn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMZ7N pz zn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCwpz pz vss cparasitic c=5f
 
