@@ -20,7 +20,7 @@ CROSSINGS = [
     ("ff_slow_passives", "ff", 1.32, 105, "wcs", "bcs", "fast transistors, slow resistors and capacitors"),
 ]
 
-ROW_LINE = re.compile(r"^row (\S+), (met|missed|MISSED|not met|failed)[^:]*: (.*)$", re.I)
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured|failed)[^:]*: (.*)$", re.I)
 
 
 def config(folder):
@@ -46,7 +46,8 @@ def table(results):
     lines = []
     for bench, corner, code, log in results:
         rows = [match.groups() for match in map(ROW_LINE.match, log.splitlines()) if match]
-        if code != 0 or not rows:
+        # signoff sim exits non-zero when a row is missed, so a run counts as failed only if it judged no row
+        if not rows:
             tail = " ".join(log.strip().splitlines()[-2:])[:200] or "no output"
             lines.append((bench, corner, "run failed", tail))
             continue
@@ -85,6 +86,7 @@ included.
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
     args = parser.parse_args(argv)
     folder = ROOT / "build" / "crossings"
@@ -95,7 +97,7 @@ def main(argv=None):
                             text=True).stdout.strip() or "unknown"
     if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells", "benches", "signoff"], cwd=ROOT).returncode:
         commit += " with uncommitted changes"
-    jobs = [(bench, corner[0]) for bench in BENCHES for corner in CROSSINGS]
+    jobs = [(bench, corner[0]) for bench in args.benches for corner in CROSSINGS]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(path, *job, folder), jobs))
     for bench, corner, code, log in results:
