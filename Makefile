@@ -26,9 +26,9 @@ build/cells/snip_stage.spice: cells/snip_stage.sch cells/snip_stage.sym | tools
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# The schematic is generated from the device table in snip_stage_sch.py.
-cells/snip_stage.sch cells/snip_stage.sym: cells/snip_stage_sch.py
-	python3 $<
+# The sheet is drawn by snip_stage_sheet.py from the device table in snip_stage_sch.py.
+cells/snip_stage.sch cells/snip_stage.sym: cells/snip_stage_sheet.py cells/snip_stage_sch.py
+	python3 cells/snip_stage_sheet.py
 
 test:
 	python3 -m pytest -q tests

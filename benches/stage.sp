@@ -1,365 +1,201 @@
-* SNIP pump stage: pushes and parasitic charge with in and out held at burst steps
+* SNIP pump stage between its real neighbours, at burst steps of 0, 0.3, 0.6 and 1.0 V
 
-* phases at 20 MHz with 1.5 ns edges; pd and pc are the aux pulses, pz the dead-time pulse
-vpa pa_src 0 pulse(0 {vdd} 1.5n 1.5n 1.5n 20n 50n)
-vpb pb_src 0 pulse(0 {vdd} 26.5n 1.5n 1.5n 20n 50n)
-vpd pd_src 0 pulse({vdd} 0 5.5n 0.5n 0.5n 14.5n 50n)
-vpc pc_src 0 pulse({vdd} 0 30.5n 0.5n 0.5n 14.5n 50n)
-vpz pz_src 0 pulse({vdd} 0 24.6n 0.3n 0.3n 1.2n 25n)
-rpd pd_src pd 50
-rpc pc_src pc 50
-rpz pz_src pz 50
+* Each burst step has its own slice: a clock generator with its real load (three stages and
+* the phase-line wires of snip_core), the stage under test xsN in the middle, and a stage
+* below (xlowN) and above (xhighN) whose packets arrive at in and leave out in the same
+* windows as in the pump. The chain ends are held at (k-1)*vdd + e and (k+2)*vdd - 2e with
+* k = 2, so the three identical stages share the step and xsN sits at in = 2*vdd and
+* out = 3*vdd - e. Only xsN is judged.
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+ven en_src 0 {vdd}
+ren en_src en 1k
+vreg reg_src 0 0
+rreg reg_src reg 1k
+vabove above_src 0 0
+rabove above_src above 1k
 
 * burst step 0 V
-vin0 in0_src 0 {vdd}
-rin0 in0_src in0 1
-vout0 out0_src 0 {2*vdd-0}
-rout0 out0_src out0 1
-vqa0 pa_src pa0_m 0
-rpa0 pa0_m pa0 20
-rpb0 pb_src pb0 20
-xs0 in0 out0 pa0 pb0 pc pd pz 0 snip_stage
+.param e0=0
+xclk0 vdd 0 clk en reg above ck0 pa0 pb0 pc0 pd0 pz0 snip_clkgen
+xck0 ck0 0 cap_cmim w=4.5u l=4.5u m=1
+xwpa0 pa0 0 cparasitic c=40f
+xwpb0 pb0 0 cparasitic c=40f
+xwpc0 pc0 0 cparasitic c=25f
+xwpd0 pd0 0 cparasitic c=25f
+xwpz0 pz0 0 cparasitic c=25f
+vbot0 bot0_src 0 {vdd+e0}
+rbot0 bot0_src bot0 1
+xlow0 bot0 in0 pa0 pb0 pc0 pd0 pz0 0 snip_stage
+xs0 in0 out0 pa0 pb0 pc0 pd0 pz0 0 snip_stage
+xhigh0 out0 top0 pa0 pb0 pc0 pd0 pz0 0 snip_stage
+vtop0 top0_src 0 {4*vdd-2*e0}
+rtop0 top0_src top0 1
+xwin0 in0 0 cparasitic c=15f
+xwout0 out0 0 cparasitic c=15f
 
 * burst step 0.3 V
-vin1 in1_src 0 {vdd}
-rin1 in1_src in1 1
-vout1 out1_src 0 {2*vdd-0.3}
-rout1 out1_src out1 1
-vqa1 pa_src pa1_m 0
-rpa1 pa1_m pa1 20
-rpb1 pb_src pb1 20
-xs1 in1 out1 pa1 pb1 pc pd pz 0 snip_stage
+.param e1=0.3
+xclk1 vdd 0 clk en reg above ck1 pa1 pb1 pc1 pd1 pz1 snip_clkgen
+xck1 ck1 0 cap_cmim w=4.5u l=4.5u m=1
+xwpa1 pa1 0 cparasitic c=40f
+xwpb1 pb1 0 cparasitic c=40f
+xwpc1 pc1 0 cparasitic c=25f
+xwpd1 pd1 0 cparasitic c=25f
+xwpz1 pz1 0 cparasitic c=25f
+vbot1 bot1_src 0 {vdd+e1}
+rbot1 bot1_src bot1 1
+xlow1 bot1 in1 pa1 pb1 pc1 pd1 pz1 0 snip_stage
+xs1 in1 out1 pa1 pb1 pc1 pd1 pz1 0 snip_stage
+xhigh1 out1 top1 pa1 pb1 pc1 pd1 pz1 0 snip_stage
+vtop1 top1_src 0 {4*vdd-2*e1}
+rtop1 top1_src top1 1
+xwin1 in1 0 cparasitic c=15f
+xwout1 out1 0 cparasitic c=15f
 
 * burst step 0.6 V
-vin2 in2_src 0 {vdd}
-rin2 in2_src in2 1
-vout2 out2_src 0 {2*vdd-0.6}
-rout2 out2_src out2 1
-vqa2 pa_src pa2_m 0
-rpa2 pa2_m pa2 20
-rpb2 pb_src pb2 20
-xs2 in2 out2 pa2 pb2 pc pd pz 0 snip_stage
+.param e2=0.6
+xclk2 vdd 0 clk en reg above ck2 pa2 pb2 pc2 pd2 pz2 snip_clkgen
+xck2 ck2 0 cap_cmim w=4.5u l=4.5u m=1
+xwpa2 pa2 0 cparasitic c=40f
+xwpb2 pb2 0 cparasitic c=40f
+xwpc2 pc2 0 cparasitic c=25f
+xwpd2 pd2 0 cparasitic c=25f
+xwpz2 pz2 0 cparasitic c=25f
+vbot2 bot2_src 0 {vdd+e2}
+rbot2 bot2_src bot2 1
+xlow2 bot2 in2 pa2 pb2 pc2 pd2 pz2 0 snip_stage
+xs2 in2 out2 pa2 pb2 pc2 pd2 pz2 0 snip_stage
+xhigh2 out2 top2 pa2 pb2 pc2 pd2 pz2 0 snip_stage
+vtop2 top2_src 0 {4*vdd-2*e2}
+rtop2 top2_src top2 1
+xwin2 in2 0 cparasitic c=15f
+xwout2 out2 0 cparasitic c=15f
 
 * burst step 1.0 V
-vin3 in3_src 0 {vdd}
-rin3 in3_src in3 1
-vout3 out3_src 0 {2*vdd-1.0}
-rout3 out3_src out3 1
-vqa3 pa_src pa3_m 0
-rpa3 pa3_m pa3 20
-rpb3 pb_src pb3 20
-xs3 in3 out3 pa3 pb3 pc pd pz 0 snip_stage
+.param e3=1.0
+xclk3 vdd 0 clk en reg above ck3 pa3 pb3 pc3 pd3 pz3 snip_clkgen
+xck3 ck3 0 cap_cmim w=4.5u l=4.5u m=1
+xwpa3 pa3 0 cparasitic c=40f
+xwpb3 pb3 0 cparasitic c=40f
+xwpc3 pc3 0 cparasitic c=25f
+xwpd3 pd3 0 cparasitic c=25f
+xwpz3 pz3 0 cparasitic c=25f
+vbot3 bot3_src 0 {vdd+e3}
+rbot3 bot3_src bot3 1
+xlow3 bot3 in3 pa3 pb3 pc3 pd3 pz3 0 snip_stage
+xs3 in3 out3 pa3 pb3 pc3 pd3 pz3 0 snip_stage
+xhigh3 out3 top3 pa3 pb3 pc3 pd3 pz3 0 snip_stage
+vtop3 top3_src 0 {4*vdd-2*e3}
+rtop3 top3_src top3 1
+xwin3 in3 0 cparasitic c=15f
+xwout3 out3 0 cparasitic c=15f
 
+* Start every stage node at its target, with the flying nodes at the input of their stage
+* (both phases are low at the start), so the chains settle within a few cycles.
+.ic v(bot0)={vdd+e0} v(in0)={2*vdd} v(out0)={3*vdd-e0} v(top0)={4*vdd-2*e0}
+.ic v(xlow0.x_a)={vdd+e0} v(xlow0.x_b)={vdd+e0} v(xs0.x_a)={2*vdd} v(xs0.x_b)={2*vdd}
+.ic v(xhigh0.x_a)={3*vdd-e0} v(xhigh0.x_b)={3*vdd-e0}
+.ic v(bot1)={vdd+e1} v(in1)={2*vdd} v(out1)={3*vdd-e1} v(top1)={4*vdd-2*e1}
+.ic v(xlow1.x_a)={vdd+e1} v(xlow1.x_b)={vdd+e1} v(xs1.x_a)={2*vdd} v(xs1.x_b)={2*vdd}
+.ic v(xhigh1.x_a)={3*vdd-e1} v(xhigh1.x_b)={3*vdd-e1}
+.ic v(bot2)={vdd+e2} v(in2)={2*vdd} v(out2)={3*vdd-e2} v(top2)={4*vdd-2*e2}
+.ic v(xlow2.x_a)={vdd+e2} v(xlow2.x_b)={vdd+e2} v(xs2.x_a)={2*vdd} v(xs2.x_b)={2*vdd}
+.ic v(xhigh2.x_a)={3*vdd-e2} v(xhigh2.x_b)={3*vdd-e2}
+.ic v(bot3)={vdd+e3} v(in3)={2*vdd} v(out3)={3*vdd-e3} v(top3)={4*vdd-2*e3}
+.ic v(xlow3.x_a)={vdd+e3} v(xlow3.x_b)={vdd+e3} v(xs3.x_a)={2*vdd} v(xs3.x_b)={2*vdd}
+.ic v(xhigh3.x_a)={3*vdd-e3} v(xhigh3.x_b)={3*vdd-e3}
+
+* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns as in the
+* whole-circuit benches.
+.options klu
+.csparam vddc={vdd}
 .control
-save @n.xs0.xmi_a.nsg13_lv_pmos[ids] @n.xs1.xmi_a.nsg13_lv_pmos[ids] v(pa0) v(in0) v(in1) v(in2) v(in3) i(vqa0) i(vout0) i(vout1) i(vout2) i(vout3)
-save v(xs0.x_a) v(xs0.c_a) v(xs0.g_a) v(xs0.z_a)
-save v(xs1.x_a) v(xs1.c_a) v(xs1.g_a) v(xs1.z_a)
-save v(xs2.x_a) v(xs2.c_a) v(xs2.g_a) v(xs2.z_a)
-save v(xs3.x_a) v(xs3.c_a) v(xs3.g_a) v(xs3.z_a)
-save v(out0) v(out1) v(out2) v(out3) @n.xs0.xmq_a.nsg13_lv_pmos[ids]
-save v(xs0.wi_a) v(xs0.wo_a) v(xs0.k_a)
-save v(xs1.wi_a) v(xs1.wo_a) v(xs1.k_a)
-save v(xs2.wi_a) v(xs2.wo_a) v(xs2.k_a)
-save v(xs3.wi_a) v(xs3.wo_a) v(xs3.k_a)
-tran 0.02n 200n 0
+save v(pa0) v(pd0) v(pz0) i(vtop0) i(vtop1) i(vtop2) i(vtop3)
+save @n.xs0.xmq_a.nsg13_lv_pmos[ids] @n.xs0.xmi_a.nsg13_lv_pmos[ids] @n.xs1.xmi_a.nsg13_lv_pmos[ids]
+save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3)
+save v(xs0.x_a) v(xs0.c_a) v(xs0.k_a) v(xs0.g_a) v(xs0.z_a) v(xs0.wi_a) v(xs0.wo_a)
+save v(xs0.x_b) v(xs0.c_b) v(xs0.k_b) v(xs0.g_b) v(xs0.z_b) v(xs0.wi_b) v(xs0.wo_b)
+save v(xs1.x_a) v(xs1.c_a) v(xs1.k_a) v(xs1.g_a) v(xs1.z_a) v(xs1.wi_a) v(xs1.wo_a)
+save v(xs1.x_b) v(xs1.c_b) v(xs1.k_b) v(xs1.g_b) v(xs1.z_b) v(xs1.wi_b) v(xs1.wo_b)
+save v(xs2.x_a) v(xs2.c_a) v(xs2.k_a) v(xs2.g_a) v(xs2.z_a) v(xs2.wi_a) v(xs2.wo_a)
+save v(xs2.x_b) v(xs2.c_b) v(xs2.k_b) v(xs2.g_b) v(xs2.z_b) v(xs2.wi_b) v(xs2.wo_b)
+save v(xs3.x_a) v(xs3.c_a) v(xs3.k_a) v(xs3.g_a) v(xs3.z_a) v(xs3.wi_a) v(xs3.wo_a)
+save v(xs3.x_b) v(xs3.c_b) v(xs3.k_b) v(xs3.g_b) v(xs3.z_b) v(xs3.wi_b) v(xs3.wo_b)
+tran 0.02n 200n 0 0.1n
+write run.raw
 
-* parasitic charge on the rising edge of pa, before the push, at e = 0
-meas tran x_before find v(xs0.x_a) at=101.4n
-meas tran x_after find v(xs0.x_a) at=104.8n
-meas tran pa_before find v(pa0) at=101.4n
-meas tran pa_after find v(pa0) at=104.8n
-meas tran q_edge integ i(vqa0) from=101.4n to=104.8n
-let parasitic_pct = 100*((pa_after-pa_before)/(x_after-x_before)-1)
-let charge_per_edge_fc = 1e15*q_edge
-print parasitic_pct charge_per_edge_fc
+* Figures are taken over the last cycle, after the chains have settled.
+let win = time ge 150n
+let off = 1 - win
 
-* charge that Mi lets back from x to in in one cycle, at e = 0 and 0.3 V, counted while x
-* stands more than 0.1 V above in (at e = 0, x settles 40 mV above in, which is parasitic share)
-let back_e0 = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0)+0.1)
-let back_e03 = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1)+0.1)
-meas tran q_back_e0 integ back_e0 from=100n to=150n
-meas tran q_back_e03 integ back_e03 from=100n to=150n
-let mi_reverse_e0_fc = 1e15*q_back_e0
-let mi_reverse_e03_fc = 1e15*q_back_e03
-print mi_reverse_e0_fc mi_reverse_e03_fc
+* settled burst step and current of each slice
+foreach s 0 1 2 3
+  meas tran in_mean avg v(in{$s}) from=150n to=200n
+  meas tran out_mean avg v(out{$s}) from=150n to=200n
+  meas tran i_top avg i(vtop{$s}) from=150n to=200n
+  let step_e{$s} = in_mean + vddc - out_mean
+  let in_offset_mv_e{$s} = 1e3*(in_mean - 2*vddc)
+  let iout_ua_e{$s} = 1e6*i_top
+  print step_e{$s} in_offset_mv_e{$s} iout_ua_e{$s}
+end
 
-* e = 0 V
-let mo_e0 = v(xs0.x_a)-v(xs0.c_a)
-let mi_e0 = v(in0)-v(xs0.g_a)
-meas tran vsg_mo_e0 max mo_e0 from=100n to=200n
-meas tran vsg_mi_e0 max mi_e0 from=100n to=200n
-meas tran q_out_e0 integ i(vout0) from=100n to=200n
-let iout_e0_ua = 1e6*q_out_e0/100n
-print iout_e0_ua
+* largest gate-source of each pushed gate: c of the output switch, g of the input switch
+foreach s 0 1 2 3
+  let mo = max(v(xs{$s}.x_a) - v(xs{$s}.c_a), v(xs{$s}.x_b) - v(xs{$s}.c_b))
+  let mi = max(v(in{$s}) - v(xs{$s}.g_a), v(in{$s}) - v(xs{$s}.g_b))
+  let vsg_mo_e{$s} = vecmax(mo*win - 10*off)
+  let vsg_mi_e{$s} = vecmax(mi*win - 10*off)
+  print vsg_mo_e{$s} vsg_mi_e{$s}
+end
 
-* e = 0.3 V
-let mo_e03 = v(xs1.x_a)-v(xs1.c_a)
-let mi_e03 = v(in1)-v(xs1.g_a)
-meas tran vsg_mo_e03 max mo_e03 from=100n to=200n
-meas tran vsg_mi_e03 max mi_e03 from=100n to=200n
-meas tran q_out_e03 integ i(vout1) from=100n to=200n
-let iout_e03_ua = 1e6*q_out_e03/100n
-print iout_e03_ua
-
-* e = 0.6 V
-let mo_e06 = v(xs2.x_a)-v(xs2.c_a)
-let mi_e06 = v(in2)-v(xs2.g_a)
-meas tran vsg_mo_e06 max mo_e06 from=100n to=200n
-meas tran vsg_mi_e06 max mi_e06 from=100n to=200n
-meas tran q_out_e06 integ i(vout2) from=100n to=200n
-let iout_e06_ua = 1e6*q_out_e06/100n
-print iout_e06_ua
-
-* e = 1.0 V
-let mo_e10 = v(xs3.x_a)-v(xs3.c_a)
-let mi_e10 = v(in3)-v(xs3.g_a)
-meas tran vsg_mo_e10 max mo_e10 from=100n to=200n
-meas tran vsg_mi_e10 max mi_e10 from=100n to=200n
-meas tran q_out_e10 integ i(vout3) from=100n to=200n
-let iout_e10_ua = 1e6*q_out_e10/100n
-print iout_e10_ua
-
-* largest forward bias of any p+ diffusion into its switched well, over every burst step and the
-* settled cycles; wi holds the diffusions on in, x, g and z, wo those on out, x, c and k
+* largest forward bias of a p+ diffusion into its switched well, both branches, every step;
+* wi holds the diffusions on in, x, g and z, wo those on out, x, c and k
 let junction_forward_mv = -1e3
-let junction_failures = 0
-let fwd = v(in0) - v(xs0.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
+foreach s 0 1 2 3
+  foreach b a b
+    let fwd = max(v(in{$s}), v(xs{$s}.x_{$b}))
+    let fwd = max(fwd, max(v(xs{$s}.g_{$b}), v(xs{$s}.z_{$b}))) - v(xs{$s}.wi_{$b})
+    let junction_forward_mv = max(junction_forward_mv, 1e3*vecmax(fwd*win - 10*off))
+    let fwd = max(v(out{$s}), v(xs{$s}.x_{$b}))
+    let fwd = max(fwd, max(v(xs{$s}.c_{$b}), v(xs{$s}.k_{$b}))) - v(xs{$s}.wo_{$b})
+    let junction_forward_mv = max(junction_forward_mv, 1e3*vecmax(fwd*win - 10*off))
+  end
 end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.x_a) - v(xs0.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.g_a) - v(xs0.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.z_a) - v(xs0.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(out0) - v(xs0.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.x_a) - v(xs0.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.c_a) - v(xs0.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs0.k_a) - v(xs0.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(in1) - v(xs1.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.x_a) - v(xs1.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.g_a) - v(xs1.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.z_a) - v(xs1.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(out1) - v(xs1.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.x_a) - v(xs1.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.c_a) - v(xs1.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs1.k_a) - v(xs1.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(in2) - v(xs2.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.x_a) - v(xs2.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.g_a) - v(xs2.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.z_a) - v(xs2.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(out2) - v(xs2.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.x_a) - v(xs2.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.c_a) - v(xs2.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs2.k_a) - v(xs2.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(in3) - v(xs3.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.x_a) - v(xs3.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.g_a) - v(xs3.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.z_a) - v(xs3.wi_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(out3) - v(xs3.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.x_a) - v(xs3.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.c_a) - v(xs3.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-let fwd = v(xs3.k_a) - v(xs3.wo_a)
-let fwdmax = -1
-meas tran fwdmax max fwd from=100n to=200n
-if fwdmax = -1
-  let junction_failures = junction_failures + 1
-end
-let junction_forward_mv = max(junction_forward_mv, 1e3*fwdmax)
-* a failed meas keeps the sentinel, so any failure withholds the figure
-if junction_failures = 0
-  print junction_forward_mv
-else
-  echo "error: $&junction_failures junction measurements failed"
-end
+print junction_forward_mv
 
-* charge through Mq in one cycle at e = 0: the preset of g to in is about C(g) x VDD; a path
-* from x through Mp and Mq to in for a whole phase would add hundreds of fC
+* Parasitic of x_a at e = 0, from its rise on the pa edge before the push of c: the flying
+* capacitor and the parasitic divide the pa step, so C_par/C_f = dpa/dx - 1.
+let half = vddc/2
+meas tran t_pa when v(pa0)=$&half rise=4
+meas tran t_pd when v(pd0)=$&half fall=4
+let t_before = t_pa - 1.5n
+let t_after = t_pd - 0.3n
+meas tran x_before find v(xs0.x_a) at=$&t_before
+meas tran x_after find v(xs0.x_a) at=$&t_after
+meas tran pa_before find v(pa0) at=$&t_before
+meas tran pa_after find v(pa0) at=$&t_after
+let parasitic_pct = 100*((pa_after - pa_before)/(x_after - x_before) - 1)
+print parasitic_pct
+
+* Charge through Mq in one cycle at e = 0. The preset of g to in is about C(g) x vdd; a path
+* from x through Mp and Mq to in for a whole phase would add hundreds of fC.
 let mq_abs = abs(@n.xs0.xmq_a.nsg13_lv_pmos[ids])
-meas tran q_mq integ mq_abs from=100n to=150n
+meas tran q_mq integ mq_abs from=150n to=200n
 let mq_charge_fc = 1e15*q_mq
 print mq_charge_fc
 
+* Charge that Mi lets back from x to in in one cycle, counted while x stands more than 0.1 V
+* above in (at e = 0, x settles some tens of mV above in, which is the parasitic share)
+let back = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0) + 0.1)
+meas tran q_back_e0 integ back from=150n to=200n
+let back = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1) + 0.1)
+meas tran q_back_e03 integ back from=150n to=200n
+let mi_reverse_e0_fc = 1e15*q_back_e0
+let mi_reverse_e03_fc = 1e15*q_back_e03
+print mi_reverse_e0_fc mi_reverse_e03_fc
 .endc
 .end

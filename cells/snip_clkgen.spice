@@ -42,9 +42,12 @@ XCwnb1 nb1 vss cparasitic c=1f
 * A delay stage is a minimum-length inverter fed through long always-on devices (Q to
 * vdd, M to vss) that set its current, with a MOS gate capacitor as load. The short
 * switching devices add little gate-drain capacitance beside that load, so an input edge
-* cannot kick the output past a rail. Delay goes as gate capacitance over channel current,
-* so tap 3 lands 2.8, 2.9 and 3.5 ns after the NAND output at fast, typical and slow. The
-* long devices sit on the rail side, where their channel charge goes to a quiet gate.
+* cannot kick the output past a rail. Delay goes as gate capacitance over channel current.
+* The long devices sit on the rail side, where their channel charge goes to a quiet gate.
+* Their gates sit at vdd, well above the zero-temperature point, so mobility loss wins over
+* the threshold drop when hot: ss at 1.08 V and 105 C is the slowest crossing, not the
+* signed-off slow corner. The dead time is set by the falls of taps 3 and 5, so their NMOS
+* are sized to hold T2 and T4 between ss hot (about 4.5 ns) and fast (about 2.2 ns).
 * tap 1, about 0.2 ns each way into 6 fF
 XMA1P a1 n1 a1p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA1Q a1p vss vdd vdd sg13_lv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -62,11 +65,12 @@ XMA2M a2n vdd vss vss sg13_lv_nmos w=0.15u l=0.95u as=0.051p ad=0.051p ps=0.98u 
 XMA2CN vss a2 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMA2CP vdd a2 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCwa2 a2 vss cparasitic c=2f
-* tap 3 starts the aux pulse, about 1.9 ns each way into 18 fF
+* tap 3 starts the aux pulse with its rise, about 1.9 ns into 18 fF, and its fall, about
+* 1.2 ns, is the larger part of the dead time
 XMA3P a3 a2 a3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA3Q a3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA3N a3 a2 a3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA3M a3n vdd vss vss sg13_lv_nmos w=0.15u l=2.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA3M a3n vdd vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA3CN vss a3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMA3CP vdd a3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCwa3 a3 vss cparasitic c=2f
@@ -77,11 +81,11 @@ XMA4P a4 a3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd
 XMA4N a4 a3 a4n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA4M a4n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwa4 a4 vss cparasitic c=2f
-* tap 5 sets the pz low time, about 0.5 ns falling into 6 fF
+* tap 5 sets the pz low time, about 0.4 ns falling into 6 fF
 XMA5P a5 a4 a5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA5Q a5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA5N a5 a4 a5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA5M a5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA5M a5n vdd vss vss sg13_lv_nmos w=0.15u l=1.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA5CN vss a5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA5CP vdd a5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwa5 a5 vss cparasitic c=1f
@@ -111,7 +115,7 @@ XCwb2 b2 vss cparasitic c=2f
 XMB3P b3 b2 b3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB3Q b3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB3N b3 b2 b3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB3M b3n vdd vss vss sg13_lv_nmos w=0.15u l=2.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB3M b3n vdd vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB3CN vss b3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMB3CP vdd b3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCwb3 b3 vss cparasitic c=2f
@@ -122,7 +126,7 @@ XCwb4 b4 vss cparasitic c=2f
 XMB5P b5 b4 b5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5Q b5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB5N b5 b4 b5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB5M b5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB5M b5n vdd vss vss sg13_lv_nmos w=0.15u l=1.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB5CN vss b5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5CP vdd b5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwb5 b5 vss cparasitic c=1f

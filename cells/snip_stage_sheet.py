@@ -8,9 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from snip_stage_sch import BRANCH, BRANCHES, CAP_PINS, MOS_PINS, PORTS, STAGE, SYMBOLS, net, symbol  # noqa: E402
 
-# Estimated wire and well loads are left off the sheet, the extracted layout replaces them.
-SKIPPED_MODELS = {"cparasitic"}
-
 # rows of branch A (the channel line of each row), B is their mirror below y = 0
 ROW_Z, ROW_G, ROW_MAIN, ROW_DIODE, ROW_WELL = -1160, -940, -720, -520, -320
 ROW_C = ROW_G
@@ -296,7 +293,7 @@ def schematic():
     sheet.text("branch A", X_IN + 40, ROW_Z - 160, 0.4)
     sheet.text("branch B", X_IN + 40, -ROW_Z + 130, 0.4)
 
-    drawn = [entry for entry in BRANCH if entry[1] not in SKIPPED_MODELS]
+    drawn = list(BRANCH)
     missing = [entry[0] for entry in drawn + STAGE if entry[0] not in BRANCH_PLACES and entry[0] not in STAGE_PLACES]
     if missing:
         raise SystemExit(f"snip_stage_sheet: no place on the sheet for {', '.join(missing)}; "
