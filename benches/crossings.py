@@ -18,6 +18,7 @@ CROSSINGS = [
     ("ff_low", "ff", 1.08, 105, "bcs", "wcs", "fast transistors at the low supply"),
     ("ss_fast_passives", "ss", 1.08, -40, "bcs", "wcs", "slow transistors, fast resistors and capacitors"),
     ("ff_slow_passives", "ff", 1.32, 105, "wcs", "bcs", "fast transistors, slow resistors and capacitors"),
+    ("ff_cold", "ff", 1.32, -40, "bcs", "wcs", "fast transistors, cold, at the high supply"),
 ]
 
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured|failed)[^:]*: (.*)$", re.I)

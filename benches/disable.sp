@@ -29,6 +29,9 @@ cload vout 0 50p
 .ic v(xtop.xcore.xstage1.x_a)={vdd} v(xtop.xcore.xstage1.x_b)={vdd}
 .ic v(xtop.xcore.xstage2.x_a)={mid1_ic} v(xtop.xcore.xstage2.x_b)={mid1_ic}
 .ic v(xtop.xcore.xstage3.x_a)={mid2_ic} v(xtop.xcore.xstage3.x_b)={mid2_ic}
+.ic v(xtop.xcore.xstage1.c_a)={mid1_ic} v(xtop.xcore.xstage1.c_b)={mid1_ic}
+.ic v(xtop.xcore.xstage2.c_a)={mid2_ic} v(xtop.xcore.xstage2.c_b)={mid2_ic}
+.ic v(xtop.xcore.xstage3.c_a)=3.0 v(xtop.xcore.xstage3.c_b)=3.0
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns
 * KLU is about 10% faster here than the default sparse solver, with the same figures within

@@ -31,6 +31,9 @@ cload vout 0 50p
 .ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
 .ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
 .ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
+.ic v(xcore.xstage1.c_a)={mid1_ic} v(xcore.xstage1.c_b)={mid1_ic}
+.ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
+.ic v(xcore.xstage3.c_a)=3.0 v(xcore.xstage3.c_b)=3.0
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.

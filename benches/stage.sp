@@ -115,7 +115,6 @@ xwout3 out3 0 cparasitic c=15f
 .csparam vddc={vdd}
 .control
 save v(pa0) v(pd0) v(pz0) i(vtop0) i(vtop1) i(vtop2) i(vtop3)
-save @n.xs0.xmq_a.nsg13_lv_pmos[ids] @n.xs0.xmi_a.nsg13_lv_pmos[ids] @n.xs1.xmi_a.nsg13_lv_pmos[ids]
 save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3)
 save v(xs0.x_a) v(xs0.c_a) v(xs0.k_a) v(xs0.g_a) v(xs0.z_a) v(xs0.wi_a) v(xs0.wo_a)
 save v(xs0.x_b) v(xs0.c_b) v(xs0.k_b) v(xs0.g_b) v(xs0.z_b) v(xs0.wi_b) v(xs0.wo_b)
@@ -181,21 +180,5 @@ meas tran pa_after find v(pa0) at=$&t_after
 let parasitic_pct = 100*((pa_after - pa_before)/(x_after - x_before) - 1)
 print parasitic_pct
 
-* Charge through Mq in one cycle at e = 0. The preset of g to in is about C(g) x vdd; a path
-* from x through Mp and Mq to in for a whole phase would add hundreds of fC.
-let mq_abs = abs(@n.xs0.xmq_a.nsg13_lv_pmos[ids])
-meas tran q_mq integ mq_abs from=150n to=200n
-let mq_charge_fc = 1e15*q_mq
-print mq_charge_fc
-
-* Charge that Mi lets back from x to in in one cycle, counted while x stands more than 0.1 V
-* above in (at e = 0, x settles some tens of mV above in, which is the parasitic share)
-let back = abs(@n.xs0.xmi_a.nsg13_lv_pmos[ids])*(v(xs0.x_a) gt v(in0) + 0.1)
-meas tran q_back_e0 integ back from=150n to=200n
-let back = abs(@n.xs1.xmi_a.nsg13_lv_pmos[ids])*(v(xs1.x_a) gt v(in1) + 0.1)
-meas tran q_back_e03 integ back from=150n to=200n
-let mi_reverse_e0_fc = 1e15*q_back_e0
-let mi_reverse_e03_fc = 1e15*q_back_e03
-print mi_reverse_e0_fc mi_reverse_e03_fc
 .endc
 .end

@@ -46,8 +46,10 @@ XCwnb1 nb1 vss cparasitic c=1f
 * The long devices sit on the rail side, where their channel charge goes to a quiet gate.
 * Their gates sit at vdd, well above the zero-temperature point, so mobility loss wins over
 * the threshold drop when hot: ss at 1.08 V and 105 C is the slowest crossing, not the
-* signed-off slow corner. The dead time is set by the falls of taps 3 and 5, so their NMOS
-* are sized to hold T2 and T4 between ss hot (about 4.5 ns) and fast (about 2.2 ns).
+* signed-off slow corner. Most of the dead time is the fall of tap 3, so its NMOS is sized
+* to hold T2 and T4 between ss hot (about 4.5 ns) and fast (about 2.2 ns). Tap 5 is left
+* long: it also spaces go, which rises in T4, from the NAND output falling after it, and
+* 0.15 ns less there let both kicks land on wa together (102 mV below ground at slow).
 * tap 1, about 0.2 ns each way into 6 fF
 XMA1P a1 n1 a1p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA1Q a1p vss vdd vdd sg13_lv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -70,7 +72,7 @@ XCwa2 a2 vss cparasitic c=2f
 XMA3P a3 a2 a3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA3Q a3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA3N a3 a2 a3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA3M a3n vdd vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA3M a3n vdd vss vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA3CN vss a3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMA3CP vdd a3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCwa3 a3 vss cparasitic c=2f
@@ -81,11 +83,11 @@ XMA4P a4 a3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd
 XMA4N a4 a3 a4n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA4M a4n vdd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCwa4 a4 vss cparasitic c=2f
-* tap 5 sets the pz low time, about 0.4 ns falling into 6 fF
+* tap 5 sets the pz low time, about 0.5 ns falling into 6 fF
 XMA5P a5 a4 a5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA5Q a5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA5N a5 a4 a5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMA5M a5n vdd vss vss sg13_lv_nmos w=0.15u l=1.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMA5M a5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMA5CN vss a5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMA5CP vdd a5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwa5 a5 vss cparasitic c=1f
@@ -115,7 +117,7 @@ XCwb2 b2 vss cparasitic c=2f
 XMB3P b3 b2 b3p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB3Q b3p vss vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB3N b3 b2 b3n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB3M b3n vdd vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB3M b3n vdd vss vss sg13_lv_nmos w=0.15u l=1.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB3CN vss b3 vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMB3CP vdd b3 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCwb3 b3 vss cparasitic c=2f
@@ -126,7 +128,7 @@ XCwb4 b4 vss cparasitic c=2f
 XMB5P b5 b4 b5p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5Q b5p vss vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB5N b5 b4 b5n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB5M b5n vdd vss vss sg13_lv_nmos w=0.15u l=1.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB5M b5n vdd vss vss sg13_lv_nmos w=0.15u l=2.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB5CN vss b5 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5CP vdd b5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwb5 b5 vss cparasitic c=1f

@@ -43,8 +43,8 @@ BRANCH = [
      "holds z at x while x is high, so Mq stays off then"),
     ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.5u", "ng": "1"},
      "weak clamp one threshold below in; long so it does not undo the pz edge"),
-    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "4.5u", "l": "4.5u"},
-     "30 fF, so the pz edge takes z a threshold below in even at slow"),
+    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "5.5u", "l": "5.5u"},
+     "45 fF, so the pz edge takes z a threshold below in even at slow; at 30 fF the 7 fF of drawn wiring on z left it 0.42 V below in and the extracted stage gave 1 uA at a 0.3 V step"),
 
     # well switches
     ("Mwi1", "sg13_lv_pmos", {"d": "wi", "g": "x", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},

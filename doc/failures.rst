@@ -117,3 +117,31 @@ regulation bench left them at each corner, and both benches print the drift of t
 With that start the open-loop bench at slow reads 4.19 V with a drift of 4.2 mV over the last
 0.5 us and 1.17 V as its worst pair, and the regulation bench at slow 48.1% with a drift of
 2.5 mV (both on the schematic, this commit's benches at slow).
+
+Inter-stage node lifted under a preset input gate
+-------------------------------------------------
+
+With the 10 uA sink and the run decision in the clock generator, the start-up bench put 1.566 V
+between the gate and well of stage 3's ``Mi_b`` at fast (0.16 us) and 1.721 V between the gate
+and well of stage 2's ``Mo_a`` at cold_high (0.26 us). At fast, ``g_b`` is preset to ``mid2`` in
+the dead time, and the rising ``pa`` edge then lets stage 2's ``x_a`` dump its packet into
+``mid2`` through ``Mdo`` and ``Mo`` before stage 3 draws from it. On a 0.5 pF reservoir ``mid2``
+rose 0.66 V before the push. ``Cres`` went to 2.5 pF, the size of a flying capacitor, which gave
+1.436 V at fast and 1.703 V at cold_high. With the reworked clock-generator drivers the same
+stage gives 1.431 V at fast and 1.728 V at cold_high. A 5 pF reservoir made cold_high worse
+(1.747 V, ``Mzh_a`` of stage 1), because ``mid1`` then charges more slowly in the first cycles.
+
+At cold_high the remaining pairs come from the first start-up cycles, while a stage's output is
+still below its input. ``x`` rises a whole step above ``out`` and the push of ``c`` adds to it,
+which the two-diode clamp holds only to about 1.6 V at ss and -40 C. ``x`` also never rises above
+``in``, so ``Mzh`` never lifts ``z``, and the ``pz`` edge leaves ``z`` 0.4 V above ``in`` until
+``x`` falls. We tried letting these gates follow their sources. ``Mcf`` (1 um, ``x`` to ``c``,
+gate on ``out``) holds ``c`` at ``x`` while ``x`` is a threshold above ``out``, and ``Mzf``
+(0.3/1 um, ``z`` to ``in``, gate on ``x``) takes ``z`` back to ``in`` while ``x`` is a threshold
+below ``in``. Together they gave 1.606 V at cold_high and 1.429 V at fast, but ``Mo`` then
+carried no charge while the step was large, and start-up took 3.1 and 4.4 us instead of 1.8 and
+1.7 us. ``Mzf`` alone gave 1.707 V at cold_high but 1.495 V at fast, because ``z`` held at
+``in`` also stops the preset of ``g`` while the pump is parked. A weak ``Mcf`` (0.3/0.5 um) with
+``Mzf`` gave 1.639 V at cold_high with a 2.16 us start-up. Both devices were taken out again.
+Without the estimated wire and well loads the schematic read 1.559 V at fast instead of 1.431 V,
+so the loads on these nodes matter. All of these are start-up benches on the schematic.
