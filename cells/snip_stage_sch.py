@@ -13,8 +13,8 @@ CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}
 # model, which computes as, ad, ps and pd whenever the instance leaves them at zero.
 BRANCH = [
     # flying capacitor
-    ("Cf", "cap_cmim", {"plus": "x", "minus": "{p}"}, {"w": "41u", "l": "41u"},
-     "2.5 pF: start-up resistance at slow against ripple at fast"),
+    ("Cf", "cap_cmim", {"plus": "x", "minus": "{p}"}, {"w": "46u", "l": "46u"},
+     "3.2 pF: start-up resistance at slow against ripple at fast; up from 2.5 pF so that the larger Cg and Cz stay within 5% of it"),
 
     # output switch
     ("Mo", "sg13_lv_pmos", {"d": "out", "g": "c", "s": "x", "b": "wo"}, {"w": "6u", "l": "0.13u", "ng": "2"},
@@ -35,16 +35,16 @@ BRANCH = [
      "pulls g up with x on the rising edge; at 0.5 um Mi conducted back 140 fC a cycle"),
     ("Mq", "sg13_lv_pmos", {"d": "g", "g": "z", "s": "in", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
      "presets g to in within the 1.2 ns pz pulse; at 0.5 um g stayed 0.24 V above in at slow"),
-    ("Cg", "cap_cmim", {"plus": "g", "minus": "{gpush}"}, {"w": "5.2u", "l": "5.2u"},
-     "40 fF, pushes g down by about 0.7 VDD"),
+    ("Cg", "cap_cmim", {"plus": "g", "minus": "{gpush}"}, {"w": "6u", "l": "6u"},
+     "54 fF, pushes g down by about 0.7 VDD against the 7 fF of drawn wiring on g"),
 
     # per-branch z
     ("Mzh", "sg13_lv_pmos", {"d": "z", "g": "in", "s": "x", "b": "wi"}, {"w": "1u", "l": "0.13u", "ng": "1"},
      "holds z at x while x is high, so Mq stays off then"),
     ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.5u", "ng": "1"},
      "weak clamp one threshold below in; long so it does not undo the pz edge"),
-    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "5.5u", "l": "5.5u"},
-     "45 fF, so the pz edge takes z a threshold below in even at slow; at 30 fF the 7 fF of drawn wiring on z left it 0.42 V below in and the extracted stage gave 1 uA at a 0.3 V step"),
+    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "7u", "l": "7u"},
+     "73 fF, so the pz edge takes z a threshold below in even at slow; at 30 fF the 8 fF of drawn wiring on z left it 0.19 V below in and the extracted stage gave 1 uA at a 0.3 V step (slow)"),
 
     # well switches
     ("Mwi1", "sg13_lv_pmos", {"d": "wi", "g": "x", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},
