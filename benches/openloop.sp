@@ -22,14 +22,14 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 * start above it would read high. Each flying node starts at its stage input; anywhere higher, the
 * first cycle would dump its excess charge into the 0.5 pF inner nodes and lift them past the
 * ceiling of k times vdd. The figure is taken at the end, with its drift.
-.param mid1_ic={1.8*vdd} mid2_ic={2.6*vdd}
-.ic v(vout)={3.4*vdd} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
+.param mid1_ic={1.5*vdd} mid2_ic={2.2*vdd}
+.ic v(vout)={3.0*vdd} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
 .ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
 .ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
 .ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
 .ic v(xcore.xstage1.c_a)={mid1_ic} v(xcore.xstage1.c_b)={mid1_ic}
 .ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
-.ic v(xcore.xstage3.c_a)={3.4*vdd} v(xcore.xstage3.c_b)={3.4*vdd}
+.ic v(xcore.xstage3.c_a)={3.0*vdd} v(xcore.xstage3.c_b)={3.0*vdd}
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.
@@ -37,7 +37,7 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 * 0.01% (regulation at tt)
 .options interp klu
 .control
-tran 0.1n 2u 0 0.1n
+tran 0.1n 2.5u 0 0.1n
 write run.raw
 .endc
 .end

@@ -89,3 +89,93 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - ``disable`` bench, rows ``disable_pair`` and ``disable_drained``. At tt the stage devices
        stay within 1.19 V while the output drains to zero (raw file of the disable bench at tt,
        schematic, with the pair search limited to the stages).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed in the same way, by reading its cells, benches and
+measuring scripts and the raw files of its whole run, and by running further whole-circuit
+benches at corners that its run did not cover. These are the cases it found and what changed.
+Figures named "this run" come from the whole ``signoff run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - ss at 1.32 V and -40 C lies inside the specified ranges but outside the three corners.
+       There start-up put 1.656 V across stage 1's ``Mzh_a`` and 1.543 V across the ``pa`` output
+       PMOS (``pa`` kicked 0.22 V below ground), and regulation put 1.594 V across a device
+       inside the controller's flip-flop.
+     - breaks the pair rows
+     - A fourth corner, ``cold_high`` (ss, 1.32 V, -40 C, largest capacitors), in the locked
+       limits. The phase-line drivers and the stage were reworked (cases 12, 13 and 14).
+     - Every whole-circuit bench at ``cold_high``
+   * - 12
+     - Every register of the kit's library leaves an inner stack node floating, and a clock or
+       reset edge kicks it past a rail: 1.567 to 1.598 V across a device of eight kit registers at
+       ss, 1.32 V and -40 C, and 1.513 V when ``en`` fell at slow.
+     - breaks the pair rows
+     - No standard cell in SNIP. The run decision is a gate with held stack nodes in front of the
+       clock generator's own register, which takes it in T4: ``runb = NAND(en, NAND(reg,
+       above))``. The controller, its RTL and its flow left the project.
+     - ``clkgen`` bench, ``decision_errors`` (row ``clkgen_decisions``) and the planted fault
+       that leaves ``reg`` out of the gate; ``disable`` bench, ``cycles_after_disable`` (row
+       ``disable_park``) and ``vpair_max_v``
+   * - 13
+     - Between bursts the inner stage nodes sag, so a burst starts with a larger step than the
+       plan assumed (1.14, 1.13 and 0.75 V at fast). Stage 3's ``in`` then jumped 0.45 V under its
+       pushed, floating ``g_b`` on a 0.5 pF reservoir, and start-up at fast put 1.566 V from gate to
+       well of ``Mi_b``.
+     - breaks the start-up pair row
+     - ``Cres`` went to 2.5 pF, the size of a flying capacitor, so the input node stays stiff
+       against the packet of the stage below. Gates that follow their sources (``Mcf``, ``Mzf``)
+       were tried and taken out (design-failure notes). At cold_high the first start-up cycles
+       still pass 1.5 V, and ``pair_startup`` stays open there.
+     - ``regulation`` prints the step of each stage at every burst start; ``startup``,
+       ``vpair_max_v`` at every corner
+   * - 14
+     - The open-loop bench started at 4.66 V and read before its output settled: at slow it read
+       4.47 V, above the ceiling of 4 x 1.08 V. Its warm start left the flying nodes where the
+       operating point put them, and the first cycle emptied them into the inner nodes.
+     - untrue figures
+     - Every warm start sets the flying nodes to their stage inputs and the output gates to their
+       outputs. The open-loop bench starts below its output, has no load, and prints the drift of
+       its figure over the last 0.5 us; the regulation bench prints the drift of its mean between
+       the first and last whole burst period.
+     - rows ``openloop_settled`` (5 mV) and ``regulation_settled`` (5 mV)
+   * - 15
+     - The block benches stood apart from their neighbours: the stage had ideal phases and stiff
+       ``in`` and ``out``, the clock generator drove capacitors and 1 kOhm resistors, and
+       ``clkgen_excursion`` did not see ``pc`` and ``pd`` 112 mV above vdd or ``pa`` and ``pb``
+       110 mV below ground.
+     - optimistic block figures
+     - The stage bench is driven by ``snip_clkgen`` and sits between two real stages; the
+       clock-generator bench drives the three stages from start-up through regulated cycles. A
+       keeper on each main phase line and stronger aux and ``pz`` drivers hold every phase line
+       within 90 mV of the rails.
+     - rows ``stage_pair``, ``clkgen_phase_excursion`` (130 mV) and ``clkgen_excursion``
+   * - 16
+     - The stage schematic was a column of devices with net labels and no wires.
+     - review and layout reference
+     - A placed sheet in signal-flow order, branch B mirrored under branch A, drawn by
+       ``cells/snip_stage_sheet.py`` from the device table.
+     - read at review
+   * - 17
+     - The start-up bench loaded the output with 300 kOhm, which draws 10 uA only at 3.0 V.
+     - minor
+     - A 10 uA sink held off near 0 V.
+     - ``startup``, ``t_reg_us``
+   * - 18
+     - The drawn stage put about 8 fF of wiring on each pushed gate and on ``z``, against the 1 to
+       2 fF the schematic had assumed. The push of ``z`` no longer took ``Mq`` past its threshold
+       at slow, the input switch lost its drive, and the extracted pump could not start at slow.
+     - breaks start-up and regulation at slow
+     - ``Cz`` to 73 fF and ``Cg`` to 54 fF, and the flying capacitor to 3.2 pF so that the
+       parasitic ratio stays near 5%.
+     - ``stage`` bench on the extracted stage at slow; ``startup`` and ``regulation`` at slow

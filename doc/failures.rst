@@ -145,3 +145,20 @@ carried no charge while the step was large, and start-up took 3.1 and 4.4 us ins
 ``Mzf`` gave 1.639 V at cold_high with a 2.16 us start-up. Both devices were taken out again.
 Without the estimated wire and well loads the schematic read 1.559 V at fast instead of 1.431 V,
 so the loads on these nodes matter. All of these are start-up benches on the schematic.
+
+Drawn wiring on the pushed gates
+--------------------------------
+
+The first extracted stage could not start the pump at slow: the start-up bench never reached
+2.85 V, and the stage bench gave 1 uA at a 0.3 V step against 25 uA on the schematic. The layout
+put 7 to 8 fF of wiring on ``g``, ``c`` and ``z`` of each branch, where the schematic had
+assumed 1 to 2 fF. ``z`` sits a threshold above ``in`` when ``Mzh`` lets go of it, so the ``pz``
+edge must move it by two thresholds before ``Mq`` presets ``g``. With 30 fF on ``Cz`` the edge
+moved it by 0.84 V instead of 1.03 V, ``z`` stopped 0.19 V below ``in``, ``g`` stayed 0.4 V
+above ``in`` before its push, and ``Mi`` saw 0.43 V of drive (stage bench, slow, extracted).
+``Cz`` at 45 fF and ``Mq`` at 3 um each changed little. A weak ``Mzf`` that takes ``z`` back to
+``in`` as ``x`` falls did not move ``z`` in time, and a 1 um one brought the start-up at slow to
+2.96 us but put 1.73 V across stage 2's ``Mi_b`` in start-up at fast. ``Cz`` went to 73 fF and
+``Cg`` to 54 fF, and the flying capacitor to 3.2 pF to keep the parasitic share near 5%. The
+extracted stage then gives 5.8 and 41 uA at steps of 0.3 and 0.6 V at slow, and the pump
+regulates there.
