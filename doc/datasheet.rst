@@ -87,8 +87,8 @@ Plots
 -----
 
 Both plots are written by ``doc/plots.py`` from the raw files of the start-up and regulation
-benches at tt of the run above (schematic). ``make plots`` reruns both benches at tt and draws
-them again.
+benches at tt of the run above (extracted stages). ``make plots`` reruns both benches at tt and
+draws them again.
 
 .. image:: startup.png
 

@@ -48,7 +48,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--startup", required=True, help="run.raw of the startup bench")
     parser.add_argument("--regulation", required=True, help="run.raw of the regulation bench")
-    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--label", default="extracted stages, tt")
     parser.add_argument("--out", default=str(Path(__file__).parent))
     args = parser.parse_args()
     startup(args.startup, Path(args.out, "startup.png"), args.label)
