@@ -79,7 +79,13 @@ ranges (``doc/crossings.rst``).
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The table below is generated from the whole ``signoff run`` of commit 4fa22a7 in a clean clone,
+with the three stages extracted from their layout and the other blocks as schematic. The
+figures of the whole circuit are at 10 uA and 50 pF; the block rows come from each block's own
+bench, driven and loaded by its real neighbours. Rows that are not met are listed with their
+reasons in ``signoff/pending``: the terminal pairs in start-up at fast and cold_high and in
+regulation at cold_high, the stage's parasitic share at fast and its junction bias at slow and
+cold_high, and the model row.
 
 .. include:: results.rst
 

@@ -26,7 +26,35 @@ ss, 1.32 V and -40 C.
 
 ## Results
 
-RESULTS
+All figures come from the whole `signoff run` of commit 4fa22a7 on both configurations in a
+clean clone (`.ci/run`, 17 minutes on 8 cores), with the three pump stages extracted from their
+layout and the clock generator, comparator and divider as schematic. `doc/results.rst` lists
+every row at every corner, generated from that run's values by `doc/results.py`.
+
+| Row | Limit | tt | slow | fast | cold_high |
+|---|---|---|---|---|---|
+| Mean output, nominal | 2.85 to 3.15 V | 3.008 V | 2.983 V | 3.016 V | 3.022 V |
+| Mean output, six mismatch samples at tt | 2.85 to 3.15 V | 2.966 V to 3.009 V |  |  |  |
+| Ripple, peak to peak | 120 mV | 63 mV | 43 mV | 72 mV | 85 mV |
+| Start-up from zero | 6 us | 1.81 us | 4.51 us | 1.60 us | 1.40 us |
+| Open-loop output, no load | 4.4 V at tt | 4.63 V |  |  |  |
+| Largest terminal pair, regulated | 1.5 V | 1.351 V | 1.265 V | 1.427 V | 1.576 V |
+| Largest terminal pair, start-up | 1.5 V | 1.439 V | 1.492 V | 1.522 V | 1.707 V |
+| Largest terminal pair, open loop | 1.5 V | 1.300 V | 1.169 V | 1.404 V | 1.440 V |
+| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.300 V | 1.175 V | 1.428 V | 1.435 V |
+| Largest terminal pair, stage bench (drawn stage's row) | 1.5 V | 1.237 V | 1.299 V | 1.359 V | 1.398 V |
+| Efficiency | 25 % (40 % stretch at tt) | 40.7 % | 47.3 % | 32.5 % | 37.6 % |
+| Input power | 160 uW at tt | 74 uW |  |  |  |
+| Divider current | 1 uA | 0.75 uA | 0.67 uA | 0.82 uA | 0.69 uA |
+
+The mismatch samples of the locked row run at tt only, which is how signoff treats a row that
+names no corners, so the own row `vout_mean_every_corner` runs six fixed-seed samples at each of
+the four corners. In that run 23 of the 24 samples gave 2.966 to 3.022 V. The operating point of
+one sample at slow did not converge, so that row is open.
+
+The drawn stage is DRC clean in the kit's deck and matches its schematic in LVS (11,007 um2).
+Its pair row (`stage_pair`) was measured on the extracted stage, but the bench drives it with the
+clock generator, which is not drawn, so signoff counts it as schematic and the row stays listed.
 
 ## Use
 
