@@ -72,7 +72,8 @@ Crossing corners
 ================
 
 The specified ranges allow corners that the four signed-off corners do not cover. Each block's own
-bench was run once at each of them, on the schematic, by ``make crossings`` at commit ``{commit}``
+bench was run once at each of them, with the pump stages extracted from their layout and the
+other blocks as schematic, by ``make crossings`` at commit ``{commit}``
 ({started}). The rows are those of ``signoff/snip.toml`` as ``signoff sim`` judged them, failures
 included.
 

@@ -262,9 +262,8 @@ def regulation(time, waves, devices, args):
     vdd = voltage(waves, "vdd_pin")
     phase = voltage(waves, args.phase)
     span = window(time, args.start, args.stop)
-    mask = span
     # power and mean over whole burst periods, so that where the window ends does not weigh a burst
-    mask = whole_bursts(time, phase, float(vdd[mask].mean()), args.period, mask)
+    mask = whole_bursts(time, phase, float(vdd[span].mean()), args.period, span)
     supply = -current(waves, "vsupply") * voltage(waves, "vdd_src")
     pin = mean(time, supply, mask)
     pout = mean(time, vout, mask) * args.load
@@ -331,10 +330,11 @@ def disable(time, waves, devices, args):
     end = window(time, time[-1] - args.period, None)
     enable = voltage(waves, args.enable)
     high = float(voltage(waves, "vdd_pin")[-1])
-    falls = np.nonzero((enable[1:] < high / 2) & (enable[:-1] >= high / 2))[0]
+    # a fall of en is a rise of its complement
+    falls = pulse_rises(time, high - enable, high)
     if falls.size == 0:
         raise MeasureError(f"{args.enable} never falls")
-    fall = time[falls[-1] + 1]
+    fall = falls[-1]
     rises = pulse_rises(time, voltage(waves, args.phase), high)
     return {"vout_end_v": mean(time, voltage(waves, "vout"), end),
             "cycles_after_disable": int(np.sum(rises > fall))}, mask

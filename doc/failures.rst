@@ -162,3 +162,28 @@ above ``in`` before its push, and ``Mi`` saw 0.43 V of drive (stage bench, slow,
 ``Cg`` to 54 fF, and the flying capacitor to 3.2 pF to keep the parasitic share near 5%. The
 extracted stage then gives 5.8 and 41 uA at steps of 0.3 and 0.6 V at slow, and the pump
 regulates there.
+
+Phase lines kicked past the rails by their own load
+---------------------------------------------------
+
+With the three real stages as load, ``pa`` and ``pb`` went 222 mV below ground at cold_high and
+``pc`` and ``pd`` 167 mV above vdd (clock-generator bench). Before each rise of a main phase the
+output NMOS turned off well before the PMOS turned on, and in that gap the stages pulled up to
+0.28 mA out of the floating line. The aux lines carry the charge of the aux capacitors, whose
+top plates rise with the flying nodes, back through their output PMOS. Each main line now has a
+3 um NMOS keeper that lets go just after the output PMOS turns on, the ``pc`` and ``pd`` output
+PMOS went from 4 to 12 um and the ``pz`` one from 4 to 6 um. The run-decision gate had its
+inner net on the upper NMOS, where a falling ``en`` kicked it 99.7 mV above vdd, so the two
+devices were swapped. Every phase line now stays within 84 mV of the rails (whole run of
+4fa22a7, row ``clkgen_phase_excursion``).
+
+Dead times past 5 ns at ss and 105 C
+------------------------------------
+
+``make crossings`` found T2 and T4 at 5.75 ns at ss, 1.08 V and 105 C, past the 5 ns budget.
+The starved delay chains have their long NMOS gates at vdd, far above the zero-temperature
+point, so mobility loss wins when hot and ss hot is slower than the signed-off slow corner.
+Most of the dead time is the fall of tap 3, whose starving NMOS went from 2.8 to 1.25 um.
+Shortening tap 5 as well let two kicks land on ``wa`` together (101.8 mV at slow), so it stays
+long. The dead times are now 4.46 ns at ss hot and 2.2 ns at cold_high, and rows hold them at
+ss hot and at ff with 1.08 V (whole run of 4fa22a7).
