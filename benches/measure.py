@@ -91,8 +91,14 @@ def _words(line):
             if "=" not in word and word.lower() != "params:"]
 
 
-def read_netlist(path):
-    """Return (top-level instance lines, {subcircuit: (ports, instance lines)}) of a deck and its includes."""
+def _parameters(line):
+    pairs = re.findall(r"([^\s=]+)=((?:\{[^}]*\}|'[^']*'|\S)+)", re.sub(r"\s*=\s*", "=", line))
+    return {name.lower(): value for name, value in pairs}
+
+
+def read_netlist(path, parameters=False):
+    """Return (top-level instance lines, {subcircuit: (ports, instance lines)}) of a deck and its includes.
+    With parameters, each instance is (words, {parameter: value as written})."""
     top, subcircuits, inside = [], {}, []
     for line in _logical_lines(path, {Path(path).resolve()}):
         words = _words(line)
@@ -105,7 +111,10 @@ def read_netlist(path):
             name, ports, body = inside.pop()
             subcircuits.setdefault(name, (ports, body))
         elif first[0] == "x":
-            (inside[-1][2] if inside else top).append([word.lower() for word in words])
+            instance = [word.lower() for word in words]
+            if parameters:
+                instance = (instance, _parameters(line))
+            (inside[-1][2] if inside else top).append(instance)
     if inside:
         raise MeasureError(f"{path}: .subckt {inside[-1][0]} has no .ends")
     return top, subcircuits
