@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["stage", "clkgen", "comparator", "divider"]
+BENCHES = ["stage", "mq_return", "clkgen", "comparator", "divider"]
 
 # ss with hot, ff at the low supply and hot, and each passive corner against the other transistors
 CROSSINGS = [

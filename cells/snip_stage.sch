@@ -11,11 +11,11 @@ L 4 3120 1380 -360 1380 {}
 L 4 -360 1380 -360 -1480 {}
 T {branch A} 40 -1320 0 0 0.4 0.4 {}
 T {branch B} 40 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 -120 0 0 {name=Cf_a model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
-T {3.2 pF: start-up resistance at slow
+C {sg13g2_pr/cap_cmim.sym} 1060 -120 0 0 {name=Cf_a model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+T {3.5 pF: start-up resistance at slow
 against ripple at fast; up from 2.5 pF so
-that the larger Cg and Cz stay within 5%
-of it} 1150 -145 0 0 0.22 0.22 {}
+that Cg, Cz and the drawn wiring stay
+within 5% of it at fast} 1150 -145 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -740 3 1 {name=Mo_a l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {settles a packet in about 3 ns at slow
 with 0.8 V of drive} 1925 -715 0 0 0.22 0.22 {}
@@ -49,12 +49,13 @@ off then} 725 -1155 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -1180 3 1 {name=Mzc_a l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak clamp one threshold below in; long so
 it does not undo the pz edge} 155 -1155 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 560 -1190 2 1 {name=Cz_a model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-T {73 fF, so the pz edge takes z a threshold
+C {sg13g2_pr/cap_cmim.sym} 560 -1190 2 1 {name=Cz_a model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {54 fF, so the pz edge takes z a threshold
 below in even at slow; at 30 fF the 8 fF
 of drawn wiring on z left it 0.19 V below
 in and the extracted stage gave 1 uA at a
-0.3 V step (slow)} 540 -1270 0 0 0.22 0.22 {}
+0.3 V step (slow); 73 fF pushed z further
+above in after the edge at cold_high} 540 -1270 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -340 3 1 {name=Mwi1_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {well of the input side follows in} 155 -315 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -340 1 0 {name=Mwi2_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -78,11 +79,11 @@ C {devices/lab_wire.sym} 360 -320 0 0 {name=l4 lab=wi_a}
 C {devices/lab_wire.sym} 1760 -940 0 0 {name=l5 lab=c_a}
 C {devices/lab_wire.sym} 1370 -940 0 0 {name=l6 lab=k_a}
 C {devices/lab_wire.sym} 1370 -320 0 0 {name=l7 lab=wo_a}
-C {sg13g2_pr/cap_cmim.sym} 1060 120 2 1 {name=Cf_b model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
-T {3.2 pF: start-up resistance at slow
+C {sg13g2_pr/cap_cmim.sym} 1060 120 2 1 {name=Cf_b model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+T {3.5 pF: start-up resistance at slow
 against ripple at fast; up from 2.5 pF so
-that the larger Cg and Cz stay within 5%
-of it} 1150 89 0 0 0.22 0.22 {}
+that Cg, Cz and the drawn wiring stay
+within 5% of it at fast} 1150 89 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 740 3 0 {name=Mo_b l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {settles a packet in about 3 ns at slow
 with 0.8 V of drive} 1925 687 0 0 0.22 0.22 {}
@@ -116,12 +117,13 @@ off then} 725 1127 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 1180 3 0 {name=Mzc_b l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak clamp one threshold below in; long so
 it does not undo the pz edge} 155 1127 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 560 1190 0 0 {name=Cz_b model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-T {73 fF, so the pz edge takes z a threshold
+C {sg13g2_pr/cap_cmim.sym} 560 1190 0 0 {name=Cz_b model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {54 fF, so the pz edge takes z a threshold
 below in even at slow; at 30 fF the 8 fF
 of drawn wiring on z left it 0.19 V below
 in and the extracted stage gave 1 uA at a
-0.3 V step (slow)} 540 1200 0 0 0.22 0.22 {}
+0.3 V step (slow); 73 fF pushed z further
+above in after the edge at cold_high} 540 1186 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 340 3 0 {name=Mwi1_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {well of the input side follows in} 155 301 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 340 1 1 {name=Mwi2_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -13,8 +13,8 @@ CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}
 # model, which computes as, ad, ps and pd whenever the instance leaves them at zero.
 BRANCH = [
     # flying capacitor
-    ("Cf", "cap_cmim", {"plus": "x", "minus": "{p}"}, {"w": "46u", "l": "46u"},
-     "3.2 pF: start-up resistance at slow against ripple at fast; up from 2.5 pF so that the larger Cg and Cz stay within 5% of it"),
+    ("Cf", "cap_cmim", {"plus": "x", "minus": "{p}"}, {"w": "48u", "l": "48u"},
+     "3.5 pF: start-up resistance at slow against ripple at fast; up from 2.5 pF so that Cg, Cz and the drawn wiring stay within 5% of it at fast"),
 
     # output switch
     ("Mo", "sg13_lv_pmos", {"d": "out", "g": "c", "s": "x", "b": "wo"}, {"w": "6u", "l": "0.13u", "ng": "2"},
@@ -43,8 +43,8 @@ BRANCH = [
      "holds z at x while x is high, so Mq stays off then"),
     ("Mzc", "sg13_lv_pmos", {"d": "z", "g": "z", "s": "in", "b": "wi"}, {"w": "0.3u", "l": "0.5u", "ng": "1"},
      "weak clamp one threshold below in; long so it does not undo the pz edge"),
-    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "7u", "l": "7u"},
-     "73 fF, so the pz edge takes z a threshold below in even at slow; at 30 fF the 8 fF of drawn wiring on z left it 0.19 V below in and the extracted stage gave 1 uA at a 0.3 V step (slow)"),
+    ("Cz", "cap_cmim", {"plus": "z", "minus": "pz"}, {"w": "6u", "l": "6u"},
+     "54 fF, so the pz edge takes z a threshold below in even at slow; at 30 fF the 8 fF of drawn wiring on z left it 0.19 V below in and the extracted stage gave 1 uA at a 0.3 V step (slow); 73 fF pushed z further above in after the edge at cold_high"),
 
     # well switches
     ("Mwi1", "sg13_lv_pmos", {"d": "wi", "g": "x", "s": "in", "b": "wi"}, {"w": "0.5u", "l": "0.13u", "ng": "1"},

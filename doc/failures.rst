@@ -187,3 +187,36 @@ Most of the dead time is the fall of tap 3, whose starving NMOS went from 2.8 to
 Shortening tap 5 as well let two kicks land on ``wa`` together (101.8 mV at slow), so it stays
 long. The dead times are now 4.46 ns at ss hot and 2.2 ns at cold_high, and rows hold them at
 ss hot and at ff with 1.08 V (whole run of 4fa22a7).
+
+The pz edge lifting z above its well at cold_high
+-------------------------------------------------
+
+With the drawn stage, the stage bench at cold_high put ``z`` 554 mV above its well ``wi`` at a
+burst step of 1 V, and the regulation bench put 1.576 V from ``z`` to ``g`` of stage 2's ``Mq_b``
+while the pump was parked. Both come from the same swing. The ``pz`` pulse takes ``z`` down by
+k x VDD, with k = Cz / (Cz + the wiring and device load on ``z``), and ``Mzc`` stops it about a
+threshold below ``in``. The rising edge then brings it back k x VDD higher, so ``z`` rests about
+k x VDD minus a threshold above ``in``. With a large step ``x`` never rises a threshold above
+``in``, ``Mzh`` never takes ``z`` back down, and ``wi`` follows ``in``. While parked, ``g_b`` stays
+pushed 1.43 V below ``in`` and ``z_b`` rests 0.15 V above it. k must be near 0.85 for the preset
+of ``g`` at slow (1.08 V), which leaves about 1.1 V of swing at 1.32 V. These are the attempts,
+all on the extracted stage (stage bench, and the regulation bench at cold_high):
+
+- ``Cz`` from 73 to 54 fF, with the flying capacitor from 3.2 to 3.5 pF to keep the parasitic share:
+  forward bias 496 mV at slow and 533 mV at cold_high, ``Mq_b`` 1.550 V, parasitic 4.47% at fast
+  instead of 5.36%, start-up at slow unchanged at 4.51 us. This is kept.
+- ``Mzh`` and ``Mzc`` moved into the output-side well ``wo``, which sits at ``out`` or above:
+  485 mV at slow and 429 mV at cold_high, but the regulation bench put 1.898 V from drain to bulk of
+  ``Mzc``, because ``wo`` minus ``z`` spans the stage step plus the push, and the efficiency fell
+  to 33.9%. Taken out.
+- ``Mzc`` weaker (0.3/1 um): 503 and 552 mV, no change. ``Mzc`` stronger (0.5/0.3 um): no operating
+  point at slow or cold_high.
+- ``Mzr``, a 0.3 um PMOS from ``z`` to ``in`` with its gate on ``g``, which returns ``z`` to ``in``
+  while ``g`` is pushed: every regulated pair at or below 1.473 V at the four corners, but the
+  routing to its gate put 2.5 fF more on ``g``, and at slow the stage gave 1.9 uA at a 0.3 V step
+  instead of 5.5 uA. The regulation bench at slow then ran every cycle from 1.1 us on and its output
+  still fell to 2.94 V. At 0.15 um it gave 2.0 uA, and with ``Cg`` at 63 fF 2.8 uA with 5.08%
+  parasitic at fast. Taken out.
+
+At slow ``Mi`` works in weak inversion (0.57 V of drive at a 0.3 V step), so every femtofarad on
+``g`` costs current there, and the forward bias at cold_high and the parked ``Mq`` pair stay open.
