@@ -31,6 +31,18 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 .ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
 .ic v(xcore.xstage3.c_a)={3.0*vdd} v(xcore.xstage3.c_b)={3.0*vdd}
 
+* The input wells, switch gates and clamp nodes of each stage start between bursts too: wells,
+* gates and z at the stage input, k halfway to its output. With the clock stopped only off switches
+* and junctions tie them, so the operating point left them to the 1 TOhm rshunt, which at -40 C
+* pulled each input well 0.5 V below its p+ diffusions. Newton failed on that femtoampere balance
+* at slow with mismatch (sample 4).
+.ic v(xcore.xstage1.wi_a)={vdd} v(xcore.xstage1.wi_b)={vdd} v(xcore.xstage1.g_a)={vdd} v(xcore.xstage1.g_b)={vdd} v(xcore.xstage1.z_a)={vdd} v(xcore.xstage1.z_b)={vdd}
+.ic v(xcore.xstage1.k_a)={(vdd+mid1_ic)/2} v(xcore.xstage1.k_b)={(vdd+mid1_ic)/2}
+.ic v(xcore.xstage2.wi_a)={mid1_ic} v(xcore.xstage2.wi_b)={mid1_ic} v(xcore.xstage2.g_a)={mid1_ic} v(xcore.xstage2.g_b)={mid1_ic} v(xcore.xstage2.z_a)={mid1_ic} v(xcore.xstage2.z_b)={mid1_ic}
+.ic v(xcore.xstage2.k_a)={(mid1_ic+mid2_ic)/2} v(xcore.xstage2.k_b)={(mid1_ic+mid2_ic)/2}
+.ic v(xcore.xstage3.wi_a)={mid2_ic} v(xcore.xstage3.wi_b)={mid2_ic} v(xcore.xstage3.g_a)={mid2_ic} v(xcore.xstage3.g_b)={mid2_ic} v(xcore.xstage3.z_a)={mid2_ic} v(xcore.xstage3.z_b)={mid2_ic}
+.ic v(xcore.xstage3.k_a)={(mid2_ic+3.0*vdd)/2} v(xcore.xstage3.k_b)={(mid2_ic+3.0*vdd)/2}
+
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
 * the stage nodes drifted by 90 mV and the supply current changed sign.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within

@@ -105,8 +105,8 @@ Layout
 
 The stage is drawn by ``layout/snip_stage.py`` on the kit's PCells, with branch B mirrored
 under branch A, the flying capacitors side by side over their phase lines, an n-well with its
-own tie for each switched well, and a p-tap ring to ``vss``. It measures 110.8 by 99.4 um
-(11,007 um2), is free of DRC markers in the kit's deck and matches its schematic in LVS.
+own tie for each switched well, and a p-tap ring to ``vss``. It measures 108.8 by 101.4 um
+(11,026 um2), is free of DRC markers in the kit's deck and matches its schematic in LVS.
 
 .. image:: stage_layout.png
 

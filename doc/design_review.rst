@@ -72,8 +72,9 @@ that covers it. A case whose bench is not built yet stands in ``signoff/pending`
      - breaks the open-loop row
      - ``z`` is per branch and held at x by ``Mzh`` (gate ``in``) while x is high; only the
        clamp ``Mzc`` below ``in`` is kept.
-     - ``openloop``, ``vout_v``; ``stage`` bench, ``mq_charge_fc`` (row ``stage_mq_return``):
-       22 fC a cycle at tt, the preset of ``g`` alone
+     - ``openloop``, ``vout_v``; ``mq_return`` bench, ``mq_charge_fc`` (row ``stage_mq_return``),
+       which finds ``Mq_a`` by its nets in the extracted stage: 31 fC a cycle at tt and 37 fC at
+       cold_high, the preset of ``g`` alone (``signoff sim`` of ``mq_return`` at commit 357dd96)
    * - 9
      - No fixed stage node can serve as the well of ``Mi``, ``Mp`` and ``Mq``: on ``out`` the
        pushed gate sees 2.2 V to its bulk, on ``in`` or x a junction is forward biased.
@@ -177,5 +178,7 @@ Figures named "this run" come from the whole ``signoff run`` named in the README
        at slow, the input switch lost its drive, and the extracted pump could not start at slow.
      - breaks start-up and regulation at slow
      - ``Cz`` to 73 fF and ``Cg`` to 54 fF, and the flying capacitor to 3.2 pF so that the
-       parasitic ratio stays near 5%.
+       parasitic ratio stays near 5%. The larger swing of ``z`` then forward biased its junctions
+       at cold_high, so ``Cz`` came back to 54 fF with a 3.5 pF flying capacitor (design failure
+       notes).
      - ``stage`` bench on the extracted stage at slow; ``startup`` and ``regulation`` at slow

@@ -52,7 +52,7 @@ names no corners, so the own row `vout_mean_every_corner` runs six fixed-seed sa
 the four corners. In that run 23 of the 24 samples gave 2.966 to 3.022 V. The operating point of
 one sample at slow did not converge, so that row is open.
 
-The drawn stage is DRC clean in the kit's deck and matches its schematic in LVS (11,007 um2).
+The drawn stage is DRC clean in the kit's deck and matches its schematic in LVS (11,026 um2).
 Its pair row (`stage_pair`) was measured on the extracted stage, but the bench drives it with the
 clock generator, which is not drawn, so signoff counts it as schematic and the row stays listed.
 
