@@ -52,8 +52,10 @@ cload vout 0 50p
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options interp klu
+* 2.4 us: at slow the inner nodes relax for about a microsecond after the first burst, so the
+* figures are taken from 0.8 us on, which also leaves three bursts in the window at cold_high.
 .control
-tran 0.1n 1.6u 0 0.1n
+tran 0.1n 2.4u 0 0.1n
 write run.raw
 .endc
 .end
