@@ -79,13 +79,12 @@ ranges (``doc/crossings.rst``).
 Characteristics
 ---------------
 
-The table below is generated from the whole ``signoff run`` of commit 4fa22a7 in a clean clone,
+The table below is generated from the whole ``signoff run`` of commit 42a6b98 in a clean clone,
 with the three stages extracted from their layout and the other blocks as schematic. The
 figures of the whole circuit are at 10 uA and 50 pF; the block rows come from each block's own
 bench, driven and loaded by its real neighbours. Rows that are not met are listed with their
 reasons in ``signoff/pending``: the terminal pairs in start-up at fast and cold_high and in
-regulation at cold_high, the stage's parasitic share at fast and its junction bias at slow and
-cold_high, and the model row.
+regulation at cold_high, the stage's junction bias at cold_high, and the model row.
 
 .. include:: results.rst
 
@@ -115,6 +114,7 @@ Open items
 
 The rows and parts not met yet are listed, with their reasons and best figures, in
 ``signoff/pending``. The terminal pairs pass 1.5 V in the first start-up cycles at fast and
-cold_high and in regulation at cold_high, the stage's parasitic share and junction bias pass
-their own budgets at some corners, and the Python model and two planted circuit faults are not
-built yet.
+cold_high and in regulation at cold_high, the junction of ``z`` is forward biased past the
+stage's own budget at cold_high, the stage's pair row counts as schematic while the clock
+generator that drives it is not drawn, and the Python model and two planted circuit faults are
+not built yet.

@@ -89,6 +89,14 @@ only capacitors touch (gates pushed by aux capacitors, switched wells, ``z``) ha
 leakage to fix them. The simulator option ``rshunt=1e12`` puts 1 TOhm from every node to
 ground, 3 pA at the output, and the operating point then converges at every corner.
 
+Later, one of the six mismatch samples at slow still found no operating point in the regulation
+bench. The warm start had set only the output, the inner nodes and the flying and ``c`` nodes,
+so each stage's input well, pushed gate, ``z`` and ``k`` were left to a femtoampere balance against
+rshunt, which at -40 C pulled each input well 0.5 V below its p+ diffusions, and gmin stepping
+failed on its last step. The warm starts now set those nodes too (wells, gates and ``z`` at the
+stage input, ``k`` halfway to the output). Over 100 seeds at slow the operating point then
+converged every time, against one failure before (operating point only, regulation bench).
+
 Input gate pushed too far in start-up at fast
 ---------------------------------------------
 

@@ -26,31 +26,30 @@ ss, 1.32 V and -40 C.
 
 ## Results
 
-All figures come from the whole `signoff run` of commit 4fa22a7 on both configurations in a
-clean clone (`.ci/run`, 17 minutes on 8 cores), with the three pump stages extracted from their
+All figures come from the whole `signoff run` of commit 42a6b98 on both configurations in a
+clean clone (`.ci/run`, 20 minutes on 8 cores), with the three pump stages extracted from their
 layout and the clock generator, comparator and divider as schematic. `doc/results.rst` lists
 every row at every corner, generated from that run's values by `doc/results.py`.
 
 | Row | Limit | tt | slow | fast | cold_high |
 |---|---|---|---|---|---|
-| Mean output, nominal | 2.85 to 3.15 V | 3.008 V | 2.983 V | 3.016 V | 3.022 V |
-| Mean output, six mismatch samples at tt | 2.85 to 3.15 V | 2.966 V to 3.009 V |  |  |  |
-| Ripple, peak to peak | 120 mV | 63 mV | 43 mV | 72 mV | 85 mV |
-| Start-up from zero | 6 us | 1.81 us | 4.51 us | 1.60 us | 1.40 us |
-| Open-loop output, no load | 4.4 V at tt | 4.63 V |  |  |  |
-| Largest terminal pair, regulated | 1.5 V | 1.351 V | 1.265 V | 1.427 V | 1.576 V |
-| Largest terminal pair, start-up | 1.5 V | 1.439 V | 1.492 V | 1.522 V | 1.707 V |
-| Largest terminal pair, open loop | 1.5 V | 1.300 V | 1.169 V | 1.404 V | 1.440 V |
-| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.300 V | 1.175 V | 1.428 V | 1.435 V |
-| Largest terminal pair, stage bench (drawn stage's row) | 1.5 V | 1.237 V | 1.299 V | 1.359 V | 1.398 V |
-| Efficiency | 25 % (40 % stretch at tt) | 40.7 % | 47.3 % | 32.5 % | 37.6 % |
-| Input power | 160 uW at tt | 74 uW |  |  |  |
-| Divider current | 1 uA | 0.75 uA | 0.67 uA | 0.82 uA | 0.69 uA |
+| Mean output, nominal | 2.85 to 3.15 V | 3.012 V | 2.982 V | 3.023 V | 3.031 V |
+| Mean output, six mismatch samples (own row at every corner) | 2.85 to 3.15 V | 2.971 to 3.016 V | 2.953 to 2.995 V | 2.971 to 3.020 V | 2.999 to 3.030 V |
+| Ripple, peak to peak | 120 mV | 71 mV | 38 mV | 84 mV | 92 mV |
+| Start-up from zero | 6 us | 1.71 us | 4.51 us | 1.55 us | 1.30 us |
+| Open-loop output, no load | 4.4 V at tt | 4.65 V |  |  |  |
+| Largest terminal pair, regulated | 1.5 V | 1.330 V | 1.291 V | 1.427 V | 1.582 V |
+| Largest terminal pair, start-up | 1.5 V | 1.453 V | 1.481 V | 1.519 V | 1.696 V |
+| Largest terminal pair, open loop | 1.5 V | 1.300 V | 1.169 V | 1.404 V | 1.441 V |
+| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.300 V | 1.173 V | 1.428 V | 1.438 V |
+| Largest terminal pair, stage bench (drawn stage's row) | 1.5 V | 1.233 V | 1.293 V | 1.355 V | 1.405 V |
+| Efficiency | 25 % (40 % stretch at tt) | 41.7 % | 39.6 % | 34.0 % | 38.9 % |
+| Input power | 160 uW at tt | 72 uW |  |  |  |
+| Divider current | 1 uA | 0.74 uA | 0.68 uA | 0.82 uA | 0.69 uA |
 
 The mismatch samples of the locked row run at tt only, which is how signoff treats a row that
-names no corners, so the own row `vout_mean_every_corner` runs six fixed-seed samples at each of
-the four corners. In that run 23 of the 24 samples gave 2.966 to 3.022 V. The operating point of
-one sample at slow did not converge, so that row is open.
+names no corners, so the own row `vout_mean_every_corner` runs the six fixed-seed samples at each
+of the four corners.
 
 The drawn stage is DRC clean in the kit's deck and matches its schematic in LVS (11,026 um2).
 Its pair row (`stage_pair`) was measured on the extracted stage, but the bench drives it with the
@@ -91,8 +90,9 @@ failed stands in `signoff/pending`.
 
 Everything that is not met yet is listed, with its reason, in `signoff/pending`, which CI
 prints first. The terminal-pair rows at `cold_high` (start-up and regulation) and at fast
-(start-up) are open, as are two of the stage's own budgets and the stage bench at three
-crossings. The Python model and the two planted circuit faults are not built. The own script that
+(start-up) are open, as is the stage's own budget for the forward bias of `z` into its well
+at `cold_high` and at one crossing (ss with fast passives). The stage's pair row is met on the
+extracted stage but counts as schematic while the clock generator that drives it is not drawn. The Python model and the two planted circuit faults are not built. The own script that
 measures the kit rules LU.b and the wide-metal spacing is not built either: both rules are in the
 kit's KLayout deck, which signoff's DRC runs on the drawn stage, and the layout script keeps
 substrate ties and wide-metal spacing by construction.
