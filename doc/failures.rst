@@ -95,7 +95,21 @@ so each stage's input well, pushed gate, ``z`` and ``k`` were left to a femtoamp
 rshunt, which at -40 C pulled each input well 0.5 V below its p+ diffusions, and gmin stepping
 failed on its last step. The warm starts now set those nodes too (wells, gates and ``z`` at the
 stage input, ``k`` halfway to the output). Over 100 seeds at slow the operating point then
-converged every time, against one failure before (operating point only, regulation bench).
+converged every time, against one failure before (operating point only, regulation bench, a
+sweep of seeds 1 to 100 outside CI on the stage of commit a7db34d).
+
+Regulation figures taken before the inner nodes settled
+--------------------------------------------------------
+
+With the 54 fF ``Cz`` and the fuller warm start, the whole run of 61c5d84 read a drift of -7.7 mV
+at slow and failed ``regulation_settled``, and one cold_high mismatch sample gave no figure
+because only two bursts fell in the window from 0.4 to 1.6 us. At slow the first burst lifts
+``mid1`` by about 0.17 V and it relaxes over about a microsecond, so the first window still held
+the pump running on the charge of the start. The regulation bench now runs 2.4 us and takes its
+figures from 0.8 us, which leaves at least three bursts at every corner. The drift is then -3.4 to
+2.7 mV at the four corners and every mismatch sample gives a figure (whole run of 42a6b98). The
+efficiency at slow reads 39.6% instead of 46.6%, the earlier figure still holding charge from the
+start.
 
 Input gate pushed too far in start-up at fast
 ---------------------------------------------
@@ -207,8 +221,10 @@ threshold below ``in``. The rising edge then brings it back k x VDD higher, so `
 k x VDD minus a threshold above ``in``. With a large step ``x`` never rises a threshold above
 ``in``, ``Mzh`` never takes ``z`` back down, and ``wi`` follows ``in``. While parked, ``g_b`` stays
 pushed 1.43 V below ``in`` and ``z_b`` rests 0.15 V above it. k must be near 0.85 for the preset
-of ``g`` at slow (1.08 V), which leaves about 1.1 V of swing at 1.32 V. These are the attempts,
-all on the extracted stage (stage bench, and the regulation bench at cold_high):
+of ``g`` at slow (1.08 V), which leaves about 1.1 V of swing at 1.32 V. These are the attempts.
+Each was a variant of the stage built from commit a7db34d, drawn, extracted and run with
+``signoff sim`` on the stage bench at the corners named and on the regulation bench at cold_high
+(and at slow where named); the variants that were taken out were not committed.
 
 - ``Cz`` from 73 to 54 fF, with the flying capacitor from 3.2 to 3.5 pF to keep the parasitic share:
   forward bias 496 mV at slow and 533 mV at cold_high, ``Mq_b`` 1.550 V, parasitic 4.47% at fast
