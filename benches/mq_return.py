@@ -4,11 +4,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+from decks import fill, simulate  # noqa: E402
 from measure import MOS_MODEL, MeasureError, read_netlist  # noqa: E402
 
 CELL = "snip_stage"
@@ -52,30 +52,8 @@ def find_mq(netlist, cell=CELL):
 
 
 def write_deck(folder, header, netlist, device):
-    text = TEMPLATE.read_text()
-    places = {"%HEADER%": header, "%NETLIST%": netlist, "%CELLS%": str(CELLS), "%MQ%": device}
-    for key, value in places.items():
-        if key not in text:
-            raise MeasureError(f"{TEMPLATE}: no placeholder {key}")
-        text = text.replace(key, value)
-    deck = folder / "mq_return.sp"
-    deck.write_text(text)
-    return deck
-
-
-def simulate(deck):
-    """Run ngspice in batch and return its log; any error, missing vector or failed measure raises."""
-    log = deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
-    trouble = re.search(r"^\s*(error|fatal)\b.*|^.*(failed!|interrupted due to error|simulation\(s\) aborted|"
-                        r"timestep too small|no such vector|unable to find).*", text, re.I | re.M)
-    if trouble:
-        raise MeasureError(f"ngspice: {trouble.group(0).strip()} (in {log})")
-    return text
+    places = {"HEADER": header, "NETLIST": netlist, "CELLS": CELLS, "MQ": device}
+    return fill(TEMPLATE, places, Path(folder) / "mq_return.sp")
 
 
 def charge_fc(text, start=150e-9, stop=200e-9):

@@ -1,0 +1,69 @@
+"""Decks that a command bench writes and runs itself, on the header and netlist that signoff gives it."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from measure import MeasureError
+
+TROUBLE = re.compile(r"^\s*(error|fatal)\b.*|^.*(failed!|interrupted due to error|simulation\(s\) aborted|"
+                     r"timestep too small|no such vector|unable to find).*", re.I | re.M)
+
+
+def fill(template, places, target):
+    """Write template with each %KEY% of places replaced; a key missing from the template is an error."""
+    text = Path(template).read_text()
+    for key, value in places.items():
+        if f"%{key}%" not in text:
+            raise MeasureError(f"{template}: no placeholder %{key}%")
+        text = text.replace(f"%{key}%", str(value))
+    left = re.search(r"%[A-Z_]+%", text)
+    if left:
+        raise MeasureError(f"{template}: placeholder {left.group(0)} was not filled")
+    Path(target).write_text(text)
+    return Path(target)
+
+
+def block_deck(deck, header, netlist, target):
+    """A plain bench deck of the project, made runnable on its own: its title line, then the run's
+    header and netlist, then the rest of the deck."""
+    lines = Path(deck).read_text().splitlines(keepends=True)
+    if not lines:
+        raise MeasureError(f"{deck} is empty")
+    text = lines[0] + f".include {header}\n.include {netlist}\n" + "".join(lines[1:])
+    Path(target).write_text(text)
+    return Path(target)
+
+
+def simulate(deck):
+    """Run ngspice in batch in the deck's folder and return its log; any error, missing vector or
+    failed measure raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
+    trouble = TROUBLE.search(text)
+    if trouble:
+        raise MeasureError(f"ngspice: {trouble.group(0).strip()} (in {log})")
+    return text
+
+
+def printed(text, names):
+    """The figures name = number that a deck printed, each exactly once and finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"the log holds {len(found)} values of {name}, one expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {found[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {found[0]}")
+        values[name] = value
+    return values
