@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check pending test signoff sim crossings tools plots clean
+.PHONY: all netlists check pending test signoff sim crossings tools plots model-sweeps clean
 
 all: netlists
 
@@ -57,6 +57,17 @@ plots: all
 	signoff sim signoff/snip.toml regulation --corner tt --samples 0 --out build/plots/regulation
 	python3 doc/plots.py --startup build/plots/startup/spec/startup/tt/run.raw \
 	  --regulation build/plots/regulation/spec/regulation/tt/run.raw
+
+# The model against load, supply and temperature at tt, with the transistor figures of the last
+# whole run (make check) at the corners as points; writes doc/model_sweeps.png, outside CI.
+RUN ?= the whole run of $(shell git rev-parse --short HEAD)
+model-sweeps: all
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "the plots need the Python package matplotlib" >&2; exit 1; }
+	@test -f build/signoff/snip/spec/values.csv || { echo "no whole run in build/signoff/snip: run make check first" >&2; exit 1; }
+	signoff sim signoff/snip.toml model --corner tt --at vdd=1.08,1.14,1.2,1.26,1.32 -j 4 --samples 0 --out build/sweeps/supply
+	signoff sim signoff/snip.toml model --corner tt --at temp=-40,0,27,65,105 -j 4 --samples 0 --out build/sweeps/temperature
+	python3 doc/model_sweeps.py --supply build/sweeps/supply --temperature build/sweeps/temperature \
+	  --values build/signoff/snip/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -17,8 +17,10 @@ vref refsrc 0 pulse(0.749 0.751 62.5n 0.3n 0.3n 49.7n 100n)
 rref refsrc inn 100
 
 * The divider is held 12 mV (at the tap) below the reference for 3 us, then ramped
-* 24 mV in 12 us, 0.1 mV a decision.
-vtop topsrc 0 pwl(0 2.952 3u 2.952 15u 3.048)
+* 24 mV in 12 us, 0.1 mV a decision. The model bench sets top_trip to the divider's own ratio
+* times the reference.
+.param top_trip=3.0
+vtop topsrc 0 pwl(0 {top_trip-0.048} 3u {top_trip-0.048} 15u {top_trip+0.048})
 rtop topsrc top 100
 xdiv top inp 0 snip_divider
 

@@ -117,11 +117,12 @@ def figures(values, celsius):
     }
 
 
-def estimate(folder, header, netlist):
-    """Write and run the deck in folder on the run's header and netlist, and return the figures."""
+def estimate(folder, header, netlist, top=3.0):
+    """Write and run the deck in folder on the run's header and netlist, with the divider's top at
+    top volts, and return the figures."""
     check_copy(netlist)
     quiet, units = quiet_divider(netlist)
-    places = {"HEADER": header, "NETLIST": netlist, "QUIET": quiet, "UNITS": units}
+    places = {"HEADER": header, "NETLIST": netlist, "QUIET": quiet, "UNITS": units, "TOP": f"{top:.6g}"}
     deck = fill(TEMPLATE, places, Path(folder) / "comparator_noise.sp")
     return figures(printed(simulate(deck), PRINTED), temperature(header))
 

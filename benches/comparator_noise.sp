@@ -1,6 +1,7 @@
 * SNIP comparator noise estimate from .noise, and the integration time of a decision
 
-* The placeholders are filled in by comparator_noise.py: the run's header and netlist, and
+* The placeholders are filled in by comparator_noise.py: the run's header and netlist, the
+* divider's top at the trip point, and
 * snip_divider of that netlist as snip_divider_quiet, its rppd units made noiseless resistors of
 * {runit} (%UNITS% units in series).
 .include %HEADER%
@@ -26,7 +27,7 @@ vref ref 0 0.75
 * The noise is referred to vin, in series with the tap, so the divider's own noise counts at
 * the input as it is. The drains are held at vdd and their difference current read by a
 * noiseless transresistance of 1 Ohm.
-vtop top 0 3.0
+vtop top 0 %TOP%
 xdiv top tap 0 snip_divider
 vin tap inp dc 0 ac 1
 rref ref inn 100
@@ -37,7 +38,7 @@ hdp outp 0 vdp 1
 hdn outn 0 vdn 1
 
 * the same behind the quiet divider
-vtopq topq 0 3.0
+vtopq topq 0 %TOP%
 xquiet topq tapq 0 snip_divider_quiet
 vinq tapq inpq dc 0 ac 1
 rrefq ref innq 100
@@ -58,7 +59,7 @@ xp2 ck ck1 logic logic sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u p
 xn2 ck ck1 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
 vrefc refc 0 pulse(0.749 0.751 62.5n 0.3n 0.3n 49.7n 100n)
 rrefc refc innc 100
-vtopc topc 0 3.0
+vtopc topc 0 %TOP%
 xdivc topc inpc 0 snip_divider
 xcmp vddc 0 ck inpc innc above snip_comparator
 xp3 aboveb above logic logic sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u

@@ -25,12 +25,17 @@ def fill(template, places, target):
     return Path(target)
 
 
-def block_deck(deck, header, netlist, target):
+def block_deck(deck, header, netlist, target, replace=None):
     """A plain bench deck of the project, made runnable on its own: its title line, then the run's
-    header and netlist, then the rest of the deck."""
+    header and netlist, then the rest of the deck, with each whole line of replace swapped."""
     lines = Path(deck).read_text().splitlines(keepends=True)
     if not lines:
         raise MeasureError(f"{deck} is empty")
+    for old, new in (replace or {}).items():
+        found = [index for index, line in enumerate(lines) if line.rstrip("\n") == old]
+        if len(found) != 1:
+            raise MeasureError(f"{deck}: {len(found)} lines read {old!r}, one expected")
+        lines[found[0]] = new + "\n"
     text = lines[0] + f".include {header}\n.include {netlist}\n" + "".join(lines[1:])
     Path(target).write_text(text)
     return Path(target)

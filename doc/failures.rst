@@ -244,3 +244,25 @@ Each was a variant of the stage built from commit a7db34d, drawn, extracted and 
 
 At slow ``Mi`` works in weak inversion (0.57 V of drive at a 0.3 V step), so every femtofarad on
 ``g`` costs current there, and the forward bias at cold_high and the parked ``Mq`` pair stay open.
+
+Model bench: the open loop at slow's own supply does not settle
+---------------------------------------------------------------
+
+The first model bench ran the transistors open loop at 10 uA at every supply it was given. At
+slow (ss, 1.08 V, -40 C) the output started at 3.67 V, fell through 3.01 V after 2.5 us and was
+still falling by 15 mV in the last 0.5 us, so the bench lengthened the run to 5 us and would have
+gone on to 10 us (``signoff sim`` of the model bench at slow, before the fix). The stage at slow
+and 1.08 V has a stage resistance of 15.4 kOhm and an effective parasitic of 23% (its switches
+are nearly off at small steps), so the chain settles over several microseconds. The
+specification compares the model with the transistors at 1.2 V only, where slow settles within
+2.5 us (drift 0.08 mV). The fix runs the transistors only at 1.2 V. At the corner's own supply
+the bench gives the block parameters and the model alone.
+
+Model bench: a negative switch resistance at cold_high
+------------------------------------------------------
+
+At cold_high (1.32 V, largest capacitors) the stage's fitted resistance came out 28 Ohm below
+1/(2f(C + C_par)), and the model refused the negative switch resistance as a garbled parameter.
+The switches there settle each packet fully, so the remainder of the fit is within its error.
+The model now accepts a switch resistance down to -1 kOhm, which still catches a value read in
+the wrong unit or with its sign flipped at the kilohm level of slow.

@@ -1,0 +1,52 @@
+* SNIP open loop at 10 uA: regulation off, no divider, for the model's agreement
+
+* The placeholders are filled by benches/model.py: the run's header and netlist, the project's
+* cells folder, the stage step of the warm start and the length of the run.
+.include %HEADER%
+.include %NETLIST%
+.include %CELLS%/snip_core.spice
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_pin 0.5
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vref vref_src 0 0.75
+rref vref_src vref 100
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
+ren en_src en 1k
+vreg reg_src 0 0
+rreg reg_src reg 1k
+
+* the comparator input sits at the reference, since no divider is fitted
+rfb vref fb 1k
+xcore vdd_pin 0 clk vref en reg fb vout snip_core
+
+* The 50 pF of the load is left out: it sets the ripple and the settling time, not the mean.
+iload vout 0 10u
+
+* Warm start with each stage %START% vdd above its input, below the step that 10 uA leaves, and
+* each flying node, pushed gate and input well at its stage input (as in the open-loop bench).
+.param step={%START%*vdd} mid1_ic={vdd+step} mid2_ic={vdd+2*step} out_ic={vdd+3*step}
+.ic v(vout)={out_ic} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
+.ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
+.ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
+.ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
+.ic v(xcore.xstage1.c_a)={mid1_ic} v(xcore.xstage1.c_b)={mid1_ic}
+.ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
+.ic v(xcore.xstage3.c_a)={out_ic} v(xcore.xstage3.c_b)={out_ic}
+.ic v(xcore.xstage1.wi_a)={vdd} v(xcore.xstage1.wi_b)={vdd} v(xcore.xstage1.g_a)={vdd} v(xcore.xstage1.g_b)={vdd} v(xcore.xstage1.z_a)={vdd} v(xcore.xstage1.z_b)={vdd}
+.ic v(xcore.xstage1.k_a)={(vdd+mid1_ic)/2} v(xcore.xstage1.k_b)={(vdd+mid1_ic)/2}
+.ic v(xcore.xstage2.wi_a)={mid1_ic} v(xcore.xstage2.wi_b)={mid1_ic} v(xcore.xstage2.g_a)={mid1_ic} v(xcore.xstage2.g_b)={mid1_ic} v(xcore.xstage2.z_a)={mid1_ic} v(xcore.xstage2.z_b)={mid1_ic}
+.ic v(xcore.xstage2.k_a)={(mid1_ic+mid2_ic)/2} v(xcore.xstage2.k_b)={(mid1_ic+mid2_ic)/2}
+.ic v(xcore.xstage3.wi_a)={mid2_ic} v(xcore.xstage3.wi_b)={mid2_ic} v(xcore.xstage3.g_a)={mid2_ic} v(xcore.xstage3.g_b)={mid2_ic} v(xcore.xstage3.z_a)={mid2_ic} v(xcore.xstage3.z_b)={mid2_ic}
+.ic v(xcore.xstage3.k_a)={(mid2_ic+out_ic)/2} v(xcore.xstage3.k_b)={(mid2_ic+out_ic)/2}
+
+* step capped at 0.1 ns as in the whole-circuit benches
+.options interp klu
+.control
+set num_threads=1
+save v(vout) v(vdd_pin) i(vsupply)
+tran 0.1n %STOP%n 0 0.1n
+write run.raw
+.endc
+.end
