@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check pending test signoff sim crossings tools plots model-sweeps clean
+.PHONY: all netlists check pending test signoff sim crossings tools plots model-sweeps schematic results clean
 
 all: netlists
 
@@ -61,13 +61,30 @@ plots: all
 # The model against load, supply and temperature at tt, with the transistor figures of the last
 # whole run (make check) at the corners as points; writes doc/model_sweeps.png, outside CI.
 RUN ?= the whole run of $(shell git rev-parse --short HEAD)
+# signoff sim fails the agreement rows away from 1.2 V, where the bench runs no transistors, so
+# its status is ignored here and doc/model_sweeps.py checks that every point has its parameters.
+SUPPLIES := 1.08,1.14,1.2,1.26,1.32
+TEMPERATURES := -40,0,27,65,105
 model-sweeps: all
 	@python3 -c 'import matplotlib' 2>/dev/null || { echo "the plots need the Python package matplotlib" >&2; exit 1; }
 	@test -f build/signoff/snip/spec/values.csv || { echo "no whole run in build/signoff/snip: run make check first" >&2; exit 1; }
-	signoff sim signoff/snip.toml model --corner tt --at vdd=1.08,1.14,1.2,1.26,1.32 -j 4 --samples 0 --out build/sweeps/supply
-	signoff sim signoff/snip.toml model --corner tt --at temp=-40,0,27,65,105 -j 4 --samples 0 --out build/sweeps/temperature
-	python3 doc/model_sweeps.py --supply build/sweeps/supply --temperature build/sweeps/temperature \
+	-signoff sim signoff/snip.toml model --corner tt --at vdd=$(SUPPLIES) -j 4 --samples 0 --out build/sweeps/supply
+	-signoff sim signoff/snip.toml model --corner tt --at temp=$(TEMPERATURES) -j 4 --samples 0 --out build/sweeps/temperature
+	python3 doc/model_sweeps.py --supply build/sweeps/supply --supplies=$(SUPPLIES) \
+	  --temperature build/sweeps/temperature --temperatures=$(TEMPERATURES) \
 	  --values build/signoff/snip/spec/values.csv --run "$(RUN)"
+
+# Every bench with the stage's schematic in place of its extraction, for the datasheet (outside CI)
+BENCHES := regulation startup openloop disable stage mq_return clkgen comparator divider model
+schematic: all
+	signoff sim signoff/snip.toml $(BENCHES) --schematic --corner tt,slow,fast,cold_high --samples 0 -j 4 \
+	  --out build/schematic
+
+# doc/results.rst from the last whole run (make check) and make schematic
+results:
+	python3 doc/results.py build/signoff/snip/spec/values.csv build/signoff/snip_stage/spec/values.csv \
+	  --schematic build/schematic/spec/values.csv --model build/signoff/snip/spec/model \
+	  --run "Whole \`\`signoff run\`\` of $(RUN), with the three pump stages extracted from their layout and the other blocks as schematic."
 
 clean:
 	rm -rf build

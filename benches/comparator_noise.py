@@ -2,13 +2,12 @@
 """Input-referred noise of the comparator, an estimate from .noise of its input pair behind the divider."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from decks import fill, printed, simulate  # noqa: E402
+from decks import fill, printed, run_files, simulate  # noqa: E402
 from measure import MeasureError, _logical_lines, _parameters, _words, read_netlist  # noqa: E402
 from mq_return import spice_number  # noqa: E402
 
@@ -128,15 +127,9 @@ def estimate(folder, header, netlist, top=3.0):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        header, netlist = (str(Path(os.environ[key]).resolve()) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"Error: {missing.args[0]} is not set")
-        return 1
     print("The comparator's noise is an estimate from .noise of its input pair at the start of a decision.")
     try:
-        values = estimate(folder, header, netlist)
+        values = estimate(*run_files())
     except (MeasureError, OSError) as error:
         print(f"Error: {error}")
         return 1

@@ -1,6 +1,7 @@
 """Decks that a command bench writes and runs itself, on the header and netlist that signoff gives it."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,6 +10,15 @@ from measure import MeasureError
 
 TROUBLE = re.compile(r"^\s*(error|fatal)\b.*|^.*(failed!|interrupted due to error|simulation\(s\) aborted|"
                      r"timestep too small|no such vector|unable to find).*", re.I | re.M)
+
+
+def run_files():
+    """The folder, header and netlist that signoff gives a command bench; one missing is an error."""
+    try:
+        header, netlist = (str(Path(os.environ[key]).resolve()) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist
 
 
 def fill(template, places, target):

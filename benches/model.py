@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import comparator_noise  # noqa: E402
 import snip_model  # noqa: E402
-from decks import block_deck, fill, printed, simulate  # noqa: E402
+from decks import block_deck, fill, printed, run_files, simulate  # noqa: E402
 from measure import MeasureError, read_netlist, read_raw, settled_drift, window  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -226,10 +226,9 @@ def gather(folder, header, netlist, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = (str(Path(os.environ[key]).resolve()) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = run_files()
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"Error: the run's environment is incomplete ({error})")
         return 1
     try:

@@ -2,13 +2,12 @@
 """Charge through Mq_a of the stage under test, on the stage netlist that the run simulates."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from decks import fill, simulate  # noqa: E402
+from decks import fill, run_files, simulate  # noqa: E402
 from measure import MOS_MODEL, MeasureError, read_netlist  # noqa: E402
 
 CELL = "snip_stage"
@@ -77,13 +76,8 @@ def charge_fc(text, start=150e-9, stop=200e-9):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        header, netlist = (str(Path(os.environ[key]).resolve()) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"Error: {missing.args[0]} is not set")
-        return 1
-    try:
+        folder, header, netlist = run_files()
         device = find_mq(netlist)
         print(f"Mq_a of {CELL} is {device}")
         value = charge_fc(simulate(write_deck(folder, header, netlist, device)))

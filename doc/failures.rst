@@ -266,3 +266,15 @@ At cold_high (1.32 V, largest capacitors) the stage's fitted resistance came out
 The switches there settle each packet fully, so the remainder of the fit is within its error.
 The model now accepts a switch resistance down to -1 kOhm, which still catches a value read in
 the wrong unit or with its sign flipped at the kilohm level of slow.
+
+Clock-generator fault caught by a voided run
+--------------------------------------------
+
+The planted fault that leaves ``reg`` out of the run decision was reported caught in the whole
+run of 758524a, but by the clock-generator bench giving no value at all: the pulse-width search
+expects a pulse in every cycle that should run, its measures found no crossing in the skipped
+cycles, and ngspice's failed measures voided the run. The deck already counts such a measure with
+a sentinel and names the cycle in ``decision_errors``, so the four width measures are now listed
+in the bench's ``may_fail``. With the fault applied, ``signoff sim`` of the clock-generator bench
+at tt then gives 7 decision errors (cycles 3 to 8 and 19) and 14 measure failures, and the row
+``clkgen_decisions`` fails on its figure.

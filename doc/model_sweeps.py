@@ -25,16 +25,17 @@ MARKERS = {"tt": "o", "slow": "v", "fast": "^", "cold_high": "s"}
 ROWS = {"function": "vout", "ripple": "ripple", "efficiency": "efficiency"}
 
 
-def sweep(folder, key):
-    """(value of key, parameters) of every model run in a signoff sim folder, in order of key."""
+def sweep(folder, key, values):
+    """(value, parameters) of the model run at each value of key (commas between them) in a signoff
+    sim folder; a point without its parameters is an error."""
     points = []
-    for path in sorted(Path(folder).glob("spec/model/*/parameters.json")):
-        match = re.search(rf"_{key}_(-?[\d.]+)$", path.parent.name)
-        if not match:
-            raise SystemExit(f"{path}: the run's folder does not name its {key}")
-        points.append((float(match.group(1)), snip_model.read(path)))
-    if len(points) < 2:
-        raise SystemExit(f"{folder}: {len(points)} model runs with parameters, at least two needed")
+    for text in values.split(","):
+        runs = [path for path in Path(folder).glob(f"spec/model/*_{key}_*/parameters.json")
+                if re.search(rf"_{key}_(-?[\d.]+)$", path.parent.name)
+                and float(re.search(rf"_{key}_(-?[\d.]+)$", path.parent.name).group(1)) == float(text)]
+        if len(runs) != 1:
+            raise SystemExit(f"{folder}: {len(runs)} model runs with parameters at {key} {text}, one expected")
+        points.append((float(text), snip_model.read(runs[0])))
     return sorted(points, key=lambda point: point[0])
 
 
@@ -66,18 +67,20 @@ def transistors(paths):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--supply", required=True, help="signoff sim folder of the model bench swept in vdd")
+    parser.add_argument("--supplies", required=True, help="its values, with commas between them")
     parser.add_argument("--temperature", required=True, help="signoff sim folder of the model bench swept in temp")
+    parser.add_argument("--temperatures", required=True, help="its values, with commas between them")
     parser.add_argument("--values", nargs="+", required=True, help="values.csv of a whole run")
     parser.add_argument("--run", required=True, help="name of the whole run, for the legend")
     parser.add_argument("--out", default="doc/model_sweeps.png")
     args = parser.parse_args(argv)
 
-    supply = sweep(args.supply, "vdd")
-    temperature = sweep(args.temperature, "temp")
+    supply = sweep(args.supply, "vdd", args.supplies)
+    temperature = sweep(args.temperature, "temp", args.temperatures)
     typical = [p for vdd, p in supply if abs(vdd - 1.2) < 1e-9]
     if not typical:
         raise SystemExit(f"{args.supply}: no run at 1.2 V for the load sweep")
-    loads = np.linspace(0.5e-6, 20e-6, 40)
+    loads = np.linspace(0.0, 20e-6, 41)
     columns = [
         ("load (uA)", 1e6 * loads, [figures(dataclasses.replace(typical[0], load=load)) for load in loads], 10, None),
         ("supply (V)", [vdd for vdd, _ in supply], [figures(p) for _, p in supply], None, 0),
@@ -100,7 +103,7 @@ def main(argv=None):
                 axis.set_ylabel(labels[name])
             if row == 2:
                 axis.set_xlabel(xlabel)
-    axes[0][0].legend(fontsize=6, loc="upper right")
+    axes[2][0].legend(fontsize=6, loc="lower right")
     figure.suptitle(f"Model at tt (1.2 V, 27 C and 10 uA unless swept) against the transistors of {args.run}",
                     fontsize=9)
     figure.tight_layout()

@@ -45,7 +45,7 @@ def cell(values):
 
 def pair(extracted, schematic):
     """Extracted figure, and the schematic one beneath it where there is one."""
-    if schematic is None:
+    if schematic is None or not extracted:
         return cell(extracted)
     return f"{cell(extracted)} | sch. {cell(schematic)}"
 
@@ -92,7 +92,7 @@ def rst(table, run, schematic=None, model=None):
              "its runs."]
     if schematic is not None:
         lines += ["Beside each figure of the extracted stages stands the same bench with the stage's schematic",
-                  "(sch.), from the schematic runs named above, which leave out the mismatch samples."]
+                  "(sch.), from ``make schematic`` at the same commit, which leaves out the mismatch samples."]
     lines.append("")
     rows = [[f"``{row}``", *[pair(table[row].get(corner, []),
                                   None if schematic is None else schematic.get(row, {}).get(corner, []))
@@ -112,14 +112,16 @@ def rst(table, run, schematic=None, model=None):
                                            ("Efficiency", "efficiency_pct", "efficiency", "%", 3)]:
         rows.append([label, *[f"{figure(model, corner, name):.{digits}g} | {only(table, row, corner):.{digits}g} {unit}"
                               for corner in CORNERS]])
-    rows.append(["Input power", *[f"{figure(model, corner, 'pin_uw'):.3g} uW" for corner in CORNERS]])
+    rows.append(["Input power", *[f"{figure(model, corner, 'pin_uw'):.3g} | {only(table, 'input_power', corner):.3g} uW"
+                                  if table.get("input_power", {}).get(corner)
+                                  else f"{figure(model, corner, 'pin_uw'):.3g} uW (model)" for corner in CORNERS]])
     rows.append(["Open loop at 10 uA, 1.2 V", *[
         f"{figure(model, corner + '_vdd_1.2', 'vout_open_model_v'):.4g} | "
         f"{figure(model, corner + '_vdd_1.2', 'vout_open_v'):.4g} V "
         f"({figure(model, corner + '_vdd_1.2', 'open_error_signed_pct'):+.2f}%)" for corner in CORNERS]])
     lines += list_table(["Figure (model | transistors)", *CORNERS], rows)
-    lines += ["The input power of the regulation bench at tt is the row ``input_power``. The model's shares of",
-              "it, and the parameters that the block runs gave at each corner's own supply, are below. The",
+    lines += ["The input power is a row at tt only. The model's shares of it, and the parameters that the",
+              "block runs gave at each corner's own supply, are below. The",
               "comparator's noise is an estimate from ``.noise`` of its input pair behind the divider at the",
               "operating point of a decision, over the noise bandwidth of its integration time, since ngspice has",
               "no periodic noise analysis and its devices are silent in transient.", ""]

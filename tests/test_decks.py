@@ -38,3 +38,14 @@ def test_printed_figure_missing_or_garbled_fails(log):
 
 def test_printed_figure():
     assert decks.printed("x\nratio = 4.00015\n", ["ratio"]) == {"ratio": 4.00015}
+
+
+def test_run_files_need_the_header_and_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST is not set"):
+        decks.run_files()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    folder, header, netlist = decks.run_files()
+    assert folder == tmp_path and header.endswith("/h.spice") and netlist.endswith("/n.spice")
