@@ -88,10 +88,10 @@ def line(x, y):
 
 # stage
 
-def stage_sources(vdd_expression="vdd"):
+def stage_sources():
     """Sources that hold each stage's input and output at the levels of the pump in every window."""
     def level(k, step):
-        return f"{{{vdd_expression}*(1+{k}*{step})}}"
+        return f"{{vdd*(1+{k}*{step})}}"
 
     def pwl(k):
         points = []

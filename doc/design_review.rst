@@ -148,8 +148,10 @@ Figures named "this run" come from the whole ``signoff run`` named in the README
      - Every warm start sets the flying nodes to their stage inputs and the output gates to their
        outputs. The open-loop bench starts below its output, has no load, and prints the drift of
        its figure over the last 0.5 us; the regulation bench prints the drift of its mean between
-       the first and last whole burst period.
-     - rows ``openloop_settled`` (5 mV) and ``regulation_settled`` (5 mV)
+       the first and last whole burst period. The model bench's open loop at 10 uA starts below its
+       output in the same way and is lengthened until that drift is under 2 mV.
+     - rows ``openloop_settled`` (5 mV), ``regulation_settled`` (5 mV) and ``model_open_settled``
+       (2 mV, at 1.2 V at every corner)
    * - 15
      - The block benches stood apart from their neighbours: the stage had ideal phases and stiff
        ``in`` and ``out``, the clock generator drove capacitors and 1 kOhm resistors, and

@@ -251,7 +251,8 @@ Model bench: the open loop at slow's own supply does not settle
 The first model bench ran the transistors open loop at 10 uA at every supply it was given. At
 slow (ss, 1.08 V, -40 C) the output started at 3.67 V, fell through 3.01 V after 2.5 us and was
 still falling by 15 mV in the last 0.5 us, so the bench lengthened the run to 5 us and would have
-gone on to 10 us (``signoff sim`` of the model bench at slow, before the fix). The stage at slow
+gone on to 10 us (``signoff sim`` of the model bench at slow on the extracted stages, before the
+fix). The stage at slow
 and 1.08 V has a stage resistance of 15.4 kOhm and an effective parasitic of 23% (its switches
 are nearly off at small steps), so the chain settles over several microseconds. The
 specification compares the model with the transistors at 1.2 V only, where slow settles within
@@ -278,3 +279,15 @@ a sentinel and names the cycle in ``decision_errors``, so the four width measure
 in the bench's ``may_fail``. With the fault applied, ``signoff sim`` of the clock-generator bench
 at tt then gives 7 decision errors (cycles 3 to 8 and 19) and 14 measure failures, and the row
 ``clkgen_decisions`` fails on its figure.
+
+Model bench: the comparator's ramp assumed a ratio of 4
+------------------------------------------------------
+
+The comparator bench ramps the divider's top from 2.952 to 3.048 V, so that the tap crosses the
+reference. Run inside the model bench on a divider tapped one unit too high (ratio 3.2, the planted
+fault), the tap never came near 0.75 V, the bench found no toggling window and printed no offset,
+and the model bench would have stopped with an error instead of giving the model's figure. The
+ramp is now centred on a parameter, ``top_trip`` (3.0 V in the comparator bench), which the model
+bench sets to the divider's measured ratio times the reference. The noise deck takes the same top.
+With the fault applied the model bench gives 2.434 V at tt (a run on the tt netlist of the model
+bench, extracted stages).

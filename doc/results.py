@@ -103,9 +103,10 @@ def rst(table, run, schematic=None, model=None):
 
     lines += ["Model beside the transistors", "----------------------------", "",
               "The model (``model/snip_model.py``) takes its parameters from the block runs of the model bench at",
-              "each corner of the same whole run. Its regulated figures are at the corner's own supply and stand",
-              "beside the regulation bench's. The open-loop output at 10 uA is compared at 1.2 V at every corner,",
-              "as the specification asks, with the transistors run open loop in the same bench.", ""]
+              "each corner of the same whole run, on the extracted stages. Its regulated figures are at the",
+              "corner's own supply and stand beside the regulation bench's (extracted stages). The open-loop",
+              "output at 10 uA is compared at 1.2 V at every corner, as the specification asks, with the",
+              "transistors (extracted stages) run open loop in the same bench.", ""]
     rows = []
     for label, name, row, unit, digits in [("Mean output", "vout_mean_v", "function", "V", 4),
                                            ("Ripple", "ripple_mv", "ripple", "mV", 3),
