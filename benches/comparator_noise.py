@@ -8,8 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from decks import fill, printed, run_files, simulate  # noqa: E402
-from measure import MeasureError, _logical_lines, _parameters, _words, read_netlist  # noqa: E402
-from mq_return import spice_number  # noqa: E402
+from spice_files import MeasureError, line_parameters, line_words, logical_lines, read_netlist, spice_number  # noqa: E402
 
 TEMPLATE = Path(__file__).with_suffix(".sp")
 COMPARATOR, DIVIDER, COPY = "snip_comparator", "snip_divider", "noise_pair"
@@ -52,8 +51,8 @@ def quiet_divider(netlist):
     """snip_divider as snip_divider_quiet with each rppd unit a noiseless resistor of {runit}, and the
     number of units. Units of unequal size would need unequal values, so they are refused."""
     lines, inside, units = [], False, []
-    for line in _logical_lines(netlist, {Path(netlist).resolve()}):
-        words = _words(line)
+    for line in logical_lines(netlist, {Path(netlist).resolve()}):
+        words = line_words(line)
         first = words[0].lower()
         if first == ".subckt" and words[1].lower() == DIVIDER:
             inside = True
@@ -62,7 +61,7 @@ def quiet_divider(netlist):
             lines.append(f".ends {DIVIDER}_quiet")
             break
         elif inside and first[0] == "x" and words[-1].lower() == "rppd":
-            parameters = _parameters(line)
+            parameters = line_parameters(line)
             units.append(tuple(spice_number(parameters.get(key, "0")) for key in ("w", "l", "b")))
             lines.append(f"R{words[0]} {words[1]} {words[2]} {{runit}} noisy=0")
         elif inside:

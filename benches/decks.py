@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import MeasureError
+from spice_files import MeasureError
 
 TROUBLE = re.compile(r"^\s*(error|fatal)\b.*|^.*(failed!|interrupted due to error|simulation\(s\) aborted|"
                      r"timestep too small|no such vector|unable to find).*", re.I | re.M)

@@ -9,115 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+from spice_files import MOS_MODEL, MeasureError, read_netlist, read_raw  # noqa: F401
+
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = [(a, b) for i, a in enumerate(TERMINALS) for b in TERMINALS[i + 1:]]
-
-
-class MeasureError(Exception):
-    pass
-
-
-# raw file
-
-def read_raw(path):
-    """Return (time, {lower-case name: values}) of a transient raw file, binary or ASCII."""
-    blob = Path(path).read_bytes()
-    marker = re.search(rb"^(Binary|Values):\s*\n", blob, re.M)
-    if not marker:
-        raise MeasureError(f"{path}: no Binary or Values section")
-    header = blob[:marker.start()].decode(errors="replace")
-    fields = dict(re.findall(r"^(No\. Variables|No\. Points|Flags):\s*(.*)$", header, re.M))
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: header lacks the number of variables or points") from None
-    if "complex" in fields.get("Flags", ""):
-        raise MeasureError(f"{path}: complex data, not a transient")
-    table = re.split(r"^Variables:", header, maxsplit=1, flags=re.M)[-1].strip().split("\n")
-    names = [line.split()[1].lower() for line in table[:count] if len(line.split()) >= 3]
-    if len(names) != count:
-        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
-    body = blob[marker.end():]
-    if marker.group(1) == b"Binary":
-        data = np.frombuffer(body[:8 * count * points], dtype="<f8")
-    else:
-        words = body.decode(errors="replace").split()
-        numbers = [word for index, word in enumerate(words) if index % (count + 1) != 0]
-        data = np.array(numbers, dtype=float)
-    if data.size != count * points:
-        raise MeasureError(f"{path}: {data.size} values, {count * points} expected (cut short?)")
-    data = data.reshape(points, count)
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the first variable is {names[0]}, not time")
-    waves = {}
-    for index, name in enumerate(names):
-        waves[re.sub(r"^v\((.*)\)$", r"\1", name)] = data[:, index]
-    return waves.pop("time"), waves
-
-
-# netlist
-
-def _logical_lines(path, seen):
-    text = Path(path).read_text(errors="replace")
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(re.sub(r"\s\$.*|;.*", "", line))
-    inside_control = False
-    for line in lines:
-        first = line.split()[0].lower()
-        if first == ".control":
-            inside_control = True
-        elif first == ".endc":
-            inside_control = False
-        elif inside_control:
-            continue
-        elif first.startswith(".inc"):
-            name = line.split(None, 1)[1].strip().strip("'\"")
-            other = Path(path).parent / name
-            if other.exists() and other.resolve() not in seen:
-                seen.add(other.resolve())
-                yield from _logical_lines(other, seen)
-        else:
-            yield line
-
-
-def _words(line):
-    return [word for word in re.findall(r"(?:\{[^}]*\}|'[^']*'|\S)+", re.sub(r"\s*=\s*", "=", line))
-            if "=" not in word and word.lower() != "params:"]
-
-
-def _parameters(line):
-    pairs = re.findall(r"([^\s=]+)=((?:\{[^}]*\}|'[^']*'|\S)+)", re.sub(r"\s*=\s*", "=", line))
-    return {name.lower(): value for name, value in pairs}
-
-
-def read_netlist(path, parameters=False):
-    """Return (top-level instance lines, {subcircuit: (ports, instance lines)}) of a deck and its includes.
-    With parameters, each instance is (words, {parameter: value as written})."""
-    top, subcircuits, inside = [], {}, []
-    for line in _logical_lines(path, {Path(path).resolve()}):
-        words = _words(line)
-        first = words[0].lower()
-        if first == ".subckt":
-            inside.append((words[1].lower(), [word.lower() for word in words[2:]], []))
-        elif first == ".ends":
-            if not inside:
-                raise MeasureError(f"{path}: .ends without .subckt")
-            name, ports, body = inside.pop()
-            subcircuits.setdefault(name, (ports, body))
-        elif first[0] == "x":
-            instance = [word.lower() for word in words]
-            if parameters:
-                instance = (instance, _parameters(line))
-            (inside[-1][2] if inside else top).append(instance)
-    if inside:
-        raise MeasureError(f"{path}: .subckt {inside[-1][0]} has no .ends")
-    return top, subcircuits
 
 
 def mos_devices(path):
@@ -223,10 +118,10 @@ def burst_starts(time, phase, high, period):
 
 def whole_bursts(time, phase, high, period, mask):
     """The window cut to whole burst periods: from half a clock before the first burst in it to half a
-    clock before the last. A window that holds fewer than two bursts is kept as it is."""
+    clock before the last. A window that holds fewer than two bursts holds no whole period and fails."""
     starts = burst_starts(time[mask], phase[mask], high, period)
     if len(starts) < 2:
-        return mask
+        raise MeasureError(f"the window holds {len(starts)} burst starts, fewer than the two that a whole period needs")
     return mask & (time >= starts[0] - period / 2) & (time < starts[-1] - period / 2)
 
 
@@ -287,13 +182,16 @@ def regulation(time, waves, devices, args):
     figures["burst_cycles_max"] = max(lengths, default=0)
     figures["bursts"] = len(lengths)
 
-    # a warm start must show that it settled: mean of the last whole burst period against the first
+    # A warm start must show that it settled: mean of the last whole burst period against the first.
+    # A window with one whole period gives no drift, which fails the drift row of a nominal run; a
+    # mismatch sample, whose bursts can come later, still gives its mean.
     starts = burst_starts(time[span], phase[span], float(vdd[span].mean()), args.period)
-    if len(starts) < 3:
-        raise MeasureError(f"the window holds {len(starts)} burst starts, fewer than the three that two whole periods need")
-    first = (time >= starts[0]) & (time < starts[1])
-    last = (time >= starts[-2]) & (time < starts[-1])
-    figures["vout_drift_mv"] = 1e3 * (mean(time, vout, last) - mean(time, vout, first))
+    if len(starts) >= 3:
+        first = (time >= starts[0]) & (time < starts[1])
+        last = (time >= starts[-2]) & (time < starts[-1])
+        figures["vout_drift_mv"] = 1e3 * (mean(time, vout, last) - mean(time, vout, first))
+    else:
+        print(f"no drift: the window holds {len(starts)} burst starts, fewer than the three that two whole periods need")
 
     # burst steps over the whole run after the first pulses
     pairs_from = window(time, args.pair_start)
@@ -306,23 +204,34 @@ def regulation(time, waves, devices, args):
     return figures, pairs_from
 
 
+def first_skip(time, phase, high, period, after):
+    """Start of the first cycle slot after the instant after in which the phase does not pulse. The
+    cycle that follows a pulse at t is skipped when no pulse rises within 1.5 periods of t, and it
+    counts only when the run goes on to t + 2 periods, so that the whole skipped cycle lies inside
+    the run. None where the run holds no such cycle."""
+    rises = pulse_rises(time, phase, high)
+    earlier = rises[rises <= after]
+    candidates = np.concatenate([earlier[-1:], rises[rises > after]])
+    following = np.append(candidates[1:], np.inf)
+    for rise, later in zip(candidates, following):
+        slot = rise + period
+        if later - rise > 1.5 * period and slot >= after and time[-1] >= rise + 2 * period * (1 - 1e-9):
+            return float(slot)
+    return None
+
+
 def startup(time, waves, devices, args):
     vout = voltage(waves, "vout")
     crossed = np.nonzero(vout >= args.band_low)[0]
     if crossed.size == 0:
         raise MeasureError(f"vout never reaches {args.band_low} V")
     reached = time[crossed[0]]
-    pa = voltage(waves, args.phase)
     high = float(voltage(waves, "vdd_pin")[-1])
-    rises = pulse_rises(time, pa, high)
-    # a run that ends more than a cycle after its last pulse has skipped too
-    pulses = [t for t in rises if t >= reached] + [time[-1] + args.period]
-    skipped = [t + args.period for t, later in zip(pulses, pulses[1:]) if later - t > 1.5 * args.period]
-    if len(pulses) == 1:
-        skipped = [reached]
-    if not skipped:
-        raise MeasureError("the loop never skips a cycle after the output reaches regulation")
-    return {"t_reg_us": 1e6 * skipped[0]}, window(time, args.start, args.stop)
+    skipped = first_skip(time, voltage(waves, args.phase), high, args.period, reached)
+    if skipped is None:
+        raise MeasureError(f"the loop skips no whole cycle between reaching {args.band_low} V at "
+                           f"{reached * 1e6:.4f} us and the end of the run at {time[-1] * 1e6:.4f} us")
+    return {"t_reg_us": 1e6 * skipped, "t_band_us": 1e6 * reached}, window(time, args.start, args.stop)
 
 
 def openloop(time, waves, devices, args):

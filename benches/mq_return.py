@@ -8,25 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from decks import fill, run_files, simulate  # noqa: E402
-from measure import MOS_MODEL, MeasureError, read_netlist  # noqa: E402
+from spice_files import MOS_MODEL, MeasureError, read_netlist, spice_number  # noqa: E402
 
 CELL = "snip_stage"
 DRAIN, GATE, SOURCE = "g_a", "z_a", "in"
 WIDTH = 1e-6
 TEMPLATE = Path(__file__).with_suffix(".sp")
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(text):
-    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-    match = re.fullmatch(rf"({number})(meg|[tgkmunpfa])?[a-z]*", text.strip("'\" ").lower())
-    if not match:
-        raise MeasureError(f"{text!r} is not a plain number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def find_mq(netlist, cell=CELL):
     """Name of the one MOS of the cell with gate z_a, drain and source on g_a and in, and w=1u."""
     _, subcircuits = read_netlist(netlist, parameters=True)

@@ -21,14 +21,29 @@ bload vout 0 i = 10u*tanh(v(vout)/0.1)
 cload vout 0 50p
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
-* the stage nodes drifted by 90 mV and the supply current changed sign.
+* the stage nodes drifted by 90 mV and the supply current changed sign. The raw file keeps the
+* simulator's own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
-.options interp klu
-* 4.5 us covers the slowest start-up seen (3.1 us at slow) with margin; a run that has not
-* skipped by then gives no figure, which fails the row.
+.options klu
+
+* The run ends 150 ns after the run register first parks the pump with the output in the band,
+* which shows the skipped cycle whole, and at 12 us at the latest. A run that has not skipped by
+* then gives no figure, which fails the row.
 .control
-tran 0.1n 4.5u 0 0.1n uic
+stop when v(vout) > 2.85
+tran 0.1n 12u 0 0.1n uic
+if time[length(time)-1] < 11.99e-6
+  delete all
+  stop when v(xtop.xcore.xclkgen.go) < 0.5
+  resume
+end
+if time[length(time)-1] < 11.99e-6
+  let stop_at = time[length(time)-1] + 150e-9
+  delete all
+  stop when time > $&stop_at
+  resume
+end
 write run.raw
 .endc
 .end

@@ -181,11 +181,22 @@ def test_regulation_drift_keeps_its_sign(tmp_path, capsys, slope):
     assert float(printed_figures(capsys)["vout_drift_mv"]) == pytest.approx(3.0 * np.sign(slope), rel=1e-2)
 
 
-def test_regulation_with_too_few_bursts_fails(tmp_path, capsys):
+def test_regulation_with_two_bursts_gives_no_drift(tmp_path, capsys):
     time, phase = pulses([120e-9, 720e-9], stop=1e-6)
     waves = regulation_waves(time, phase, np.full(time.size, 3.0))
+    assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["vout_mean_v"]) == pytest.approx(3.0)
+    assert "vout_drift_mv" not in figures
+    assert "fewer than the three" in out
+
+
+def test_regulation_with_one_burst_fails(tmp_path, capsys):
+    time, phase = pulses([420e-9], stop=1e-6)
+    waves = regulation_waves(time, phase, np.full(time.size, 3.0))
     assert run_bench(tmp_path, "regulation", time, waves, "--start", "0") == 1
-    assert "fewer than the three" in capsys.readouterr().out
+    assert "fewer than the two" in capsys.readouterr().out
 
 
 def test_burst_steps_take_the_largest_gap_after_each_start():
@@ -195,16 +206,46 @@ def test_burst_steps_take_the_largest_gap_after_each_start():
     assert steps == [[pytest.approx(0.4)], [pytest.approx(-0.5)]]
 
 
-def test_startup_time_is_the_first_skipped_cycle(tmp_path, capsys):
-    starts = [50e-9 * k for k in range(1, 12)] + [700e-9, 850e-9]
-    time, phase = pulses(starts, stop=1e-6)
+def startup_waves(time, phase):
     count = time.size
-    waves = {"vout": np.clip(time / 500e-9 * 3.0, 0, 3.05), "vdd_pin": np.full(count, 1.2), "xtop.xcore.pa": phase,
-             "out": np.zeros(count), "xtop.mid": np.zeros(count), "vdd": np.full(count, 1.2)}
-    assert run_bench(tmp_path, "startup", time, waves, "--phase", "xtop.xcore.pa") == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # 2.85 V is reached at 475 ns; pulses follow at 500, 550 ns, and the one due at 600 ns is skipped
-    assert float(printed["t_reg_us"]) == pytest.approx(0.6, abs=1e-3)
+    return {"vout": np.clip(time / 500e-9 * 3.0, 0, 3.05), "vdd_pin": np.full(count, 1.2), "xtop.xcore.pa": phase,
+            "out": np.zeros(count), "xtop.mid": np.zeros(count), "vdd": np.full(count, 1.2)}
+
+
+def startup_time(tmp_path, capsys, starts, stop):
+    time, phase = pulses(starts, stop=stop)
+    code = run_bench(tmp_path, "startup", time, startup_waves(time, phase), "--phase", "xtop.xcore.pa")
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    return code, figures, out
+
+
+def test_startup_time_is_the_first_skipped_cycle(tmp_path, capsys):
+    # a gap at 200 ns, before the output reaches 2.85 V at 475 ns, is not a skip of the loop
+    starts = [50e-9 * k for k in range(1, 12) if k != 4] + [700e-9, 850e-9]
+    code, figures, _ = startup_time(tmp_path, capsys, starts, 1e-6)
+    assert code == 0
+    # pulses follow at 500 and 550 ns, and the one due at 600 ns is skipped
+    assert float(figures["t_reg_us"]) == pytest.approx(0.6, abs=1e-3)
+    assert float(figures["t_band_us"]) == pytest.approx(0.475, abs=1e-3)
+
+
+def test_startup_skip_in_the_last_cycle_of_the_run_counts(tmp_path, capsys):
+    # pulses every cycle up to 800 ns; the slot at 850 ns is empty and the run ends at 900 ns
+    code, figures, _ = startup_time(tmp_path, capsys, [50e-9 * k for k in range(1, 17)], 900.1e-9)
+    assert code == 0
+    assert float(figures["t_reg_us"]) == pytest.approx(0.85, abs=1e-3)
+
+
+@pytest.mark.parametrize("tail", [0.0, 0.3, 0.55, 0.95, 1.4, 1.9])
+def test_startup_that_ends_pulsing_gives_no_figure(tmp_path, capsys, tail):
+    # The last pulse rises at 800 ns and the run ends tail periods later. Up to one period the pump
+    # still pulses every cycle; past it the slot at 850 ns is empty but does not end inside the run.
+    code, figures, out = startup_time(tmp_path, capsys, [50e-9 * k for k in range(1, 17)],
+                                      800e-9 + tail * 50e-9 + 1e-10)
+    assert code == 1
+    assert "t_reg_us" not in figures
+    assert "skips no whole cycle" in out
 
 
 def test_missing_raw_fails(tmp_path, capsys):
