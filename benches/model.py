@@ -15,33 +15,50 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import comparator_noise  # noqa: E402
 import snip_model  # noqa: E402
-from decks import block_deck, fill, printed, run_files, simulate  # noqa: E402
-from measure import MeasureError, read_netlist, read_raw, settled_drift, window  # noqa: E402
+from decks import fill, run_files, simulate  # noqa: E402
+from measure import settled_drift, window  # noqa: E402
+from spice_files import MeasureError, read_netlist, read_raw  # noqa: E402
+from trip import REFERENCE, divider_and_comparator  # noqa: E402
 
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 PERIOD = 50e-9
 STAGES = 3
-REFERENCE = 0.75
 LOAD = 10e-6
 LOAD_CAPACITANCE = 50e-12
 
-# stage run: the step of every stage in each window, as a share of vdd, then a parked window
+# Stage run: the step of every stage in each window, as a share of vdd, then a parked window.
+# At slow the last stage takes two cycles to settle after a step, so a window of 200 ns is read
+# over its last two cycles. That gives the gain and resistance of the former windows of 300 ns,
+# read over three, to 0.02% at tt and slow.
 STEPS = (0.5, 0.7, 0.9)
-WINDOW = 300e-9
+WINDOW = 200e-9
+WINDOW_CYCLES = 2
 PARKED = 200e-9
 CYCLES = 3
 
-# clock generator run
-CLOCK_RUN = 300e-9
-CLOCK_PARKED = 300e-9
+# Clock generator run. Its charge per cycle settles within a cycle, and 200 ns each way gives
+# the charge of 300 ns each way to 0.03% (tt).
+CLOCK_RUN = 200e-9
+CLOCK_PARKED = 200e-9
 
-# transistor open loop, at the supply of the specification's agreement row only: start below the
-# step that 10 uA leaves, and lengthen the run until the output has settled, at most twice
+# Transistor open loop, at the supply of the specification's agreement row only. Each stage
+# starts OPEN_BELOW under the step that the model gives for 10 uA, so the output settles from
+# below, and the run is lengthened by half until it has settled, at most twice. The third run,
+# 2.8 us, is still longer than a start at 0.8 vdd a stage needs.
+#
+# The flying nodes start below their stage input by the loss of stage gain that the real
+# parasitic does not explain, which we take as the refill that the input switches miss. The real
+# parasitic is FLYING_PARASITIC, the lowest that the stage bench measures (3.5 to 4.5% over the
+# corners). At slow this puts the flying nodes 70 mV down. Started at their input, they held more
+# charge than in steady state there, and the output overshot by 60 mV and took 2 us to settle.
+# At tt the loss is nil.
 AGREEMENT_VDD = 1.2
-OPEN_START = 0.8
-OPEN_STOP = 2.5e-6
+OPEN_BELOW = 10e-3
+FLYING_PARASITIC = 0.035
+OPEN_STOP = 1.25e-6
 OPEN_TRIES = 3
+OPEN_LENGTHEN = 1.5
 SETTLED_MV = 2.0
 SETTLE_SPAN = 500e-9
 AVERAGE = 100e-9
@@ -140,11 +157,11 @@ def stage_run(folder, header, netlist, vdd):
     steps, currents, delivered, supply = [], [], [], []
     for index, step in enumerate(STEPS):
         end = (index + 1) * WINDOW
-        outputs = [cycle_mean(time, wave(f"i(vout{k})"), end) for k in range(1, STAGES + 1)]
+        outputs = [cycle_mean(time, wave(f"i(vout{k})"), end, WINDOW_CYCLES) for k in range(1, STAGES + 1)]
         steps += [step * vdd] * STAGES
         currents += outputs
         delivered.append(sum(outputs) * PERIOD)
-        supply.append(-cycle_mean(time, wave("i(vsupply)"), end) * PERIOD)
+        supply.append(-cycle_mean(time, wave("i(vsupply)"), end, WINDOW_CYCLES) * PERIOD)
     resistance, gain, residual = line(currents, steps)
     charge_slope, overhead, _ = line(delivered, supply)
     end = park + PARKED
@@ -167,20 +184,16 @@ def clock_run(folder, header, netlist):
             "clock_park_charge": cycle_mean(time, supply, CLOCK_RUN + CLOCK_PARKED) * PERIOD}
 
 
-def block_run(folder, header, netlist, name, figures, replace=None):
-    """One of the project's block benches, on this run's header and netlist."""
-    deck = block_deck(BENCHES / f"{name}.sp", header, netlist, folder / f"model_{name}.sp", replace)
-    return printed(simulate(deck), figures)
-
-
 # transistors
 
-def open_loop(folder, header, netlist):
-    """Open-loop output at 10 uA and its drift over the last 0.5 us; the run is lengthened until
-    the drift is below SETTLED_MV."""
+def open_loop(folder, header, netlist, step, drop):
+    """Open-loop output at 10 uA and its drift over the last 0.5 us, from a warm start with each
+    stage step volts above its input and each flying node drop volts below it; the run is
+    lengthened until the drift is below SETTLED_MV."""
     stop = OPEN_STOP
     for attempt in range(1, OPEN_TRIES + 1):
-        places = {"HEADER": header, "NETLIST": netlist, "CELLS": CELLS, "START": OPEN_START, "STOP": ns(stop)}
+        places = {"HEADER": header, "NETLIST": netlist, "CELLS": CELLS, "STEP": f"{step:.6g}",
+                  "DROP": f"{drop:.6g}", "STOP": ns(stop)}
         simulate(fill(BENCHES / "model_openloop.sp", places, folder / "model_openloop.sp"))
         time, waves = read_raw(folder / "run.raw")
         if "vout" not in waves:
@@ -188,10 +201,11 @@ def open_loop(folder, header, netlist):
         last = window(time, time[-1] - AVERAGE)
         vout = float(np.trapezoid(waves["vout"][last], time[last]) / (time[last][-1] - time[last][0]))
         drift = 1e3 * settled_drift(time, waves["vout"], SETTLE_SPAN, AVERAGE)
-        print(f"open loop, run {attempt} of {stop * 1e6:g} us: vout {vout:.4f} V, drift {drift:+.2f} mV over the last {SETTLE_SPAN * 1e6:g} us")
+        print(f"open loop, run {attempt} of {stop * 1e6:g} us from {step:.4f} V a stage: vout {vout:.4f} V, "
+              f"drift {drift:+.2f} mV over the last {SETTLE_SPAN * 1e6:g} us")
         if abs(drift) < SETTLED_MV:
             return vout, drift, stop
-        stop *= 2
+        stop *= OPEN_LENGTHEN
     raise MeasureError(f"the open-loop output had not settled after {OPEN_TRIES} runs (drift {drift:+.2f} mV)")
 
 
@@ -200,26 +214,27 @@ def open_loop(folder, header, netlist):
 def gather(folder, header, netlist, vdd):
     stage = stage_run(folder, header, netlist, vdd)
     clock = clock_run(folder, header, netlist)
-    # the comparator decides where the divider's own ratio puts the tap at the reference
-    divider = block_run(folder, header, netlist, "divider", ["ratio", "idiv_ua"])
-    trip = divider["ratio"] * REFERENCE
-    comparator = block_run(folder, header, netlist, "comparator", ["offset_mv", "idd_ua"],
-                           {".param top_trip=3.0": f".param top_trip={trip:.6g}"})
-    noise = comparator_noise.estimate(folder, header, netlist, trip)
+    blocks = divider_and_comparator(folder, header, netlist)
+    noise = comparator_noise.estimate(folder, header, netlist, blocks["ramp_centre"])
+
+    # The straight-line fit lumps everything that lowers the no-load step into the parasitic
+    # ratio, and what is left of the fitted resistance into the switch resistance.
     frequency = 1 / PERIOD
     parasitic = stage["phase_swing"] / stage["stage_gain"] - 1
     switch = stage["stage_resistance"] - 1 / (2 * frequency * stage["flying"] * (1 + parasitic))
+
     values = {
         "vdd": vdd, "frequency": frequency, "stages": STAGES, "reference": REFERENCE, "load": LOAD,
         "load_capacitance": LOAD_CAPACITANCE, "phase_swing": stage["phase_swing"], "flying": stage["flying"],
-        "parasitic_ratio": parasitic, "switch_resistance": switch, "reservoir": stage["reservoir"],
+        "effective_parasitic_ratio": parasitic, "effective_switch_resistance": switch,
+        "driver_charge_slope": stage["charge_slope"], "reservoir": stage["reservoir"],
         "overhead_charge": stage["overhead_charge"], "leakage": stage["leakage"],
         "clock_run_charge": clock["clock_run_charge"], "clock_park_charge": clock["clock_park_charge"],
-        "offset": comparator["offset_mv"] * 1e-3, "noise": noise["noise_uv"] * 1e-6,
-        "comparator_current": comparator["idd_ua"] * 1e-6, "ratio": divider["ratio"],
-        "divider_current": divider["idiv_ua"] * 1e-6,
+        "offset": blocks["offset"], "noise": noise["noise_uv"] * 1e-6,
+        "comparator_current": blocks["comparator_current"], "ratio": blocks["ratio"],
+        "divider_current": blocks["divider_current"],
     }
-    checks = {"stage_fit_residual_mv": 1e3 * stage["fit_residual"], "stage_charge_slope": stage["charge_slope"],
+    checks = {"stage_fit_residual_mv": 1e3 * stage["fit_residual"],
               "noise_density_nv": noise["noise_density_nv"], "noise_bandwidth_mhz": noise["bandwidth_mhz"]}
     return values, checks
 
@@ -238,8 +253,10 @@ def main():
         regulated = snip_model.regulated(parameters)
         model_open = snip_model.open_loop_output(parameters, LOAD + parameters.leakage)
         figures = {
-            "flying_pf": 1e12 * parameters.flying, "parasitic_pct": 100 * parameters.parasitic_ratio,
-            "switch_kohm": 1e-3 * parameters.switch_resistance,
+            "flying_pf": 1e12 * parameters.flying,
+            "effective_parasitic_pct": 100 * parameters.effective_parasitic_ratio,
+            "effective_switch_kohm": 1e-3 * parameters.effective_switch_resistance,
+            "driver_charge_slope": parameters.driver_charge_slope,
             "stage_kohm": 1e-3 * snip_model.stage_resistance(parameters),
             "phase_swing_v": parameters.phase_swing, "voc_v": snip_model.open_circuit_voltage(parameters),
             "overhead_pc": 1e12 * parameters.overhead_charge, "clock_run_pc": 1e12 * parameters.clock_run_charge,
@@ -256,7 +273,9 @@ def main():
             print(f"no transistor run of the open loop at {vdd:g} V: the model and the transistors are "
                   f"compared at {AGREEMENT_VDD:g} V")
         else:
-            vout, drift, stop = open_loop(folder, header, netlist)
+            step = (model_open - vdd) / STAGES - OPEN_BELOW
+            missed = parameters.phase_swing / (1 + FLYING_PARASITIC) - snip_model.stage_gain(parameters)
+            vout, drift, stop = open_loop(folder, header, netlist, step, max(missed, 0.0))
             error = 100 * (model_open - vout) / vout
             figures.update({"vout_open_v": vout, "vout_open_drift_mv": drift, "open_run_us": 1e6 * stop,
                             "open_error_signed_pct": error, "open_error_pct": abs(error)})

@@ -126,8 +126,10 @@ def rst(table, run, schematic=None, model=None):
               "comparator's noise is an estimate from ``.noise`` of its input pair behind the divider at the",
               "operating point of a decision, over the noise bandwidth of its integration time, since ngspice has",
               "no periodic noise analysis and its devices are silent in transient.", ""]
-    parameters = [("Flying capacitor", "flying_pf", "pF", 4), ("Parasitic ratio (from the stage's gain)", "parasitic_pct", "%", 3),
-                  ("Switch resistance", "switch_kohm", "kOhm", 3), ("Stage output resistance", "stage_kohm", "kOhm", 4),
+    parameters = [("Flying capacitor", "flying_pf", "pF", 4),
+                  ("Effective parasitic ratio (from the stage's gain)", "effective_parasitic_pct", "%", 3),
+                  ("Effective switch resistance", "effective_switch_kohm", "kOhm", 3),
+                  ("Stage output resistance", "stage_kohm", "kOhm", 4),
                   ("Bottom-plate swing", "phase_swing_v", "V", 4), ("Open-circuit output", "voc_v", "V", 4),
                   ("Overhead charge per running cycle", "overhead_pc", "pC", 3),
                   ("Clock generator, per running cycle", "clock_run_pc", "pC", 3),

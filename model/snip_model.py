@@ -33,8 +33,11 @@ class Parameters:
     # stage, driven by the clock generator
     phase_swing: float      # swing of a flying capacitor's bottom plate, V
     flying: float           # C, one branch, F
-    parasitic_ratio: float  # C_par / C on a flying node
-    switch_resistance: float  # R_switch of one stage, ohm
+    # The straight-line fit of the stage runs gives these two. They lump everything that lowers
+    # the no-load step and raises the output resistance, not only C_par and the switches.
+    effective_parasitic_ratio: float    # C_par / C on a flying node
+    effective_switch_resistance: float  # R_switch of one stage, ohm
+    driver_charge_slope: float  # supply charge of the bottom-plate drivers per unit a stage delivers
     reservoir: float        # stage 3's reservoir on the output, F
     overhead_charge: float  # charge from the supply per running cycle with no transfer, C
     leakage: float          # current lost at the output while parked, A
@@ -57,18 +60,29 @@ class Parameters:
         return 1.0 / self.frequency
 
 
-# Bounds that catch a parameter read in the wrong unit or with the wrong sign. The switch
+# Bounds that catch a parameter read in the wrong unit or with the wrong sign. The effective switch
 # resistance is what the stage's fitted resistance leaves over 1/(2 f (C + C_par)); where the
 # switches settle a packet fully (cold_high) that remainder is a few tens of ohms either way.
 LIMITS = {
     "vdd": (0.5, 2.0), "frequency": (1e6, 1e9), "stages": (1, 10), "reference": (0.1, 1.5),
     "load": (0.0, 1e-3), "load_capacitance": (0.0, 1e-9), "phase_swing": (0.3, 2.0),
-    "flying": (1e-13, 1e-10), "parasitic_ratio": (0.0, 1.0), "switch_resistance": (-1e3, 1e6),
+    "flying": (1e-13, 1e-10), "effective_parasitic_ratio": (0.0, 1.0),
+    "effective_switch_resistance": (-1e3, 1e6), "driver_charge_slope": (0.5, 2.0),
     "reservoir": (0.0, 1e-10), "overhead_charge": (0.0, 1e-10), "leakage": (-1e-6, 1e-5),
     "clock_run_charge": (0.0, 1e-10), "clock_park_charge": (0.0, 1e-10), "offset": (-0.1, 0.1),
     "noise": (0.0, 0.05), "comparator_current": (0.0, 1e-3), "ratio": (1.0, 10.0),
     "divider_current": (0.0, 1e-4),
 }
+
+
+def check(name, value):
+    """value as a float, or an error if it is not a finite number within LIMITS[name]."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"parameter {name} = {value!r} is not a finite number")
+    low, high = LIMITS[name]
+    if not low <= value <= high:
+        raise ModelError(f"parameter {name} = {value!r} lies outside {low:g} to {high:g}")
+    return float(value)
 
 
 def parameters(values):
@@ -79,17 +93,10 @@ def parameters(values):
     extra = [name for name in values if name not in names]
     if missing or extra:
         raise ModelError(f"parameters missing: {missing or 'none'}, unknown: {extra or 'none'}")
-    checked = {}
-    for name in names:
-        value = values[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ModelError(f"parameter {name} = {value!r} is not a finite number")
-        low, high = LIMITS[name]
-        if not low <= value <= high:
-            raise ModelError(f"parameter {name} = {value!r} lies outside {low:g} to {high:g}")
-        checked[name] = int(value) if name == "stages" else float(value)
-    if checked["stages"] != values["stages"]:
+    checked = {name: check(name, values[name]) for name in names}
+    if checked["stages"] != int(checked["stages"]):
         raise ModelError(f"parameter stages = {values['stages']!r} is not a whole number")
+    checked["stages"] = int(checked["stages"])
     return Parameters(**checked)
 
 
@@ -107,13 +114,13 @@ def read(path):
 
 def stage_gain(p):
     """V_g at no load (eq. 5): the bottom-plate swing shared between C and C_par."""
-    return p.phase_swing / (1 + p.parasitic_ratio)
+    return p.phase_swing / (1 + p.effective_parasitic_ratio)
 
 
 def stage_resistance(p):
     """R_out of one stage (eq. 6). Both branches move a packet each cycle, so the flying capacitor
     is charged at 2f, and the packet leaves C and C_par together."""
-    return 1 / (2 * p.frequency * p.flying * (1 + p.parasitic_ratio)) + p.switch_resistance
+    return 1 / (2 * p.frequency * p.flying * (1 + p.effective_parasitic_ratio)) + p.effective_switch_resistance
 
 
 def open_circuit_voltage(p):
@@ -132,9 +139,13 @@ def open_loop_output(p, current):
 
 # regulation
 
-def trip_point(p):
+def trip_level(ratio, reference, offset):
     """Output at which the comparator turns: the reference plus its offset, times the ratio."""
-    return p.ratio * (p.reference + p.offset)
+    return ratio * (reference + offset)
+
+
+def trip_point(p):
+    return trip_level(p.ratio, p.reference, p.offset)
 
 
 def divider_load(p, vout):
@@ -207,9 +218,10 @@ def duty(p, vout):
 # input power (section 5.3)
 
 def supply_per_output_charge(p):
-    """Charge drawn from the supply for each unit of charge at the output: the input of stage 1
-    and each stage's bottom-plate driver, which lifts C against C_par."""
-    return 1 + p.stages / (1 + p.parasitic_ratio)
+    """Charge drawn from the supply for each unit of charge at the output: the input of stage 1,
+    and the bottom-plate drivers of every stage at the slope measured in the stage runs. Every
+    stage passes the output charge on, so the drivers add N times that slope."""
+    return 1 + p.stages * p.driver_charge_slope
 
 
 def power_shares(p, vout):

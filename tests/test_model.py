@@ -1,4 +1,5 @@
 import json
+import re
 import math
 import sys
 from pathlib import Path
@@ -12,7 +13,8 @@ import snip_model  # noqa: E402
 # An ideal pump: no parasitic, no switch resistance, no overhead, no divider, no offset.
 IDEAL = {
     "vdd": 1.2, "frequency": 20e6, "stages": 3, "reference": 0.75, "load": 10e-6, "load_capacitance": 50e-12,
-    "phase_swing": 1.2, "flying": 3.5e-12, "parasitic_ratio": 0.0, "switch_resistance": 0.0, "reservoir": 0.0,
+    "phase_swing": 1.2, "flying": 3.5e-12, "effective_parasitic_ratio": 0.0, "effective_switch_resistance": 0.0,
+    "driver_charge_slope": 1.0, "reservoir": 0.0,
     "overhead_charge": 0.0, "leakage": 0.0, "clock_run_charge": 0.0, "clock_park_charge": 0.0, "offset": 0.0,
     "noise": 0.0, "comparator_current": 0.0, "ratio": 4.0, "divider_current": 0.0,
 }
@@ -36,7 +38,7 @@ def test_ideal_output_resistance_is_textbook():
 
 
 def test_parasitic_and_switch_lower_the_output():
-    p = ideal(parasitic_ratio=0.05, switch_resistance=500.0)
+    p = ideal(effective_parasitic_ratio=0.05, effective_switch_resistance=500.0)
     assert snip_model.open_circuit_voltage(p) == pytest.approx(1.2 + 3 * 1.2 / 1.05)
     assert snip_model.stage_resistance(p) == pytest.approx(1 / (2 * 20e6 * 3.5e-12 * 1.05) + 500.0)
 
@@ -78,6 +80,25 @@ def test_ideal_efficiency_is_vout_over_four_vdd():
     assert snip_model.efficiency(p, vout) == pytest.approx(vout / (4 * 1.2), rel=1e-9)
 
 
+def test_ideal_pump_draws_n_plus_one_units():
+    p = ideal()
+    assert snip_model.supply_per_output_charge(p) == 4.0
+    vout = snip_model.regulated_mean(p)
+    assert snip_model.power_shares(p, vout)["pump"] == 1.2 * (3 + 1) * 10e-6
+
+
+def test_supply_charge_follows_the_driver_slope():
+    p = ideal(driver_charge_slope=0.962)
+    assert snip_model.supply_per_output_charge(p) == pytest.approx(1 + 3 * 0.962, rel=1e-12)
+    assert snip_model.power_shares(p, snip_model.regulated_mean(p))["pump"] == pytest.approx(
+        1.2 * (1 + 3 * 0.962) * 10e-6, rel=1e-12)
+
+
+def test_parasitic_leaves_the_supply_charge_alone():
+    # the fitted parasitic lowers the step, but the supply charge is the measured slope's
+    assert snip_model.supply_per_output_charge(ideal(effective_parasitic_ratio=0.227)) == 4.0
+
+
 def test_overhead_counts_only_in_running_cycles():
     p = ideal(overhead_charge=3e-12, clock_run_charge=1e-12, clock_park_charge=0.5e-12)
     vout = snip_model.regulated_mean(p)
@@ -96,13 +117,23 @@ def test_missing_parameter_fails():
         snip_model.parameters(values)
 
 
+def test_missing_driver_slope_fails():
+    values = dict(IDEAL)
+    del values["driver_charge_slope"]
+    with pytest.raises(snip_model.ModelError, match="driver_charge_slope"):
+        snip_model.parameters(values)
+
+
 def test_unknown_parameter_fails():
     with pytest.raises(snip_model.ModelError, match="flyng"):
         snip_model.parameters({**IDEAL, "flyng": 1e-12})
 
 
 @pytest.mark.parametrize("name, value", [("flying", "3.5p"), ("flying", math.nan), ("vdd", math.inf),
-                                         ("flying", -3.5e-12), ("flying", 3.5), ("stages", 2.5), ("load", True)])
+                                         ("flying", -3.5e-12), ("flying", 3.5), ("stages", 2.5), ("load", True),
+                                         ("driver_charge_slope", "0.962"), ("driver_charge_slope", math.nan),
+                                         ("driver_charge_slope", 96.2), ("driver_charge_slope", -0.962),
+                                         ("driver_charge_slope", None)])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(snip_model.ModelError, match=name):
         snip_model.parameters({**IDEAL, name: value})
@@ -151,3 +182,28 @@ def test_flying_capacitor_is_found_by_its_nets():
 def test_missing_capacitor_fails():
     with pytest.raises(MeasureError, match="0 cap_cmim"):
         model.capacitor_sizes(CASES / "mq_stage.spice", "x_a", "pa")
+
+
+def test_open_loop_starts_at_the_given_step(tmp_path, monkeypatch):
+    decks = []
+    time = np.linspace(0, model.OPEN_STOP, 2001)
+    monkeypatch.setattr(model, "simulate", lambda deck: decks.append(Path(deck).read_text()))
+    monkeypatch.setattr(model, "read_raw", lambda path: (time, {"vout": np.full_like(time, 4.44)}))
+    vout, drift, stop = model.open_loop(tmp_path, "header.spice", "netlist.spice", 1.071, 0.0716)
+    assert (vout, drift, stop) == (pytest.approx(4.44), pytest.approx(0.0), model.OPEN_STOP)
+    assert len(decks) == 1 and ".param step=1.071 drop=0.0716 " in decks[0]
+
+
+def test_open_loop_is_lengthened_while_it_drifts(tmp_path, monkeypatch):
+    stops = []
+
+    def raw(path):
+        time = np.linspace(0, stops[-1], 2001)
+        # 10 mV/us on the first run only
+        return time, {"vout": 4.4 + (1e4 * time if len(stops) == 1 else 0 * time)}
+
+    monkeypatch.setattr(model, "simulate", lambda deck: stops.append(float(re.search(
+        r"tran 0.1n (\S+)n", Path(deck).read_text()).group(1)) * 1e-9))
+    monkeypatch.setattr(model, "read_raw", raw)
+    vout, drift, stop = model.open_loop(tmp_path, "header.spice", "netlist.spice", 1.071, 0.0716)
+    assert stop == pytest.approx(model.OPEN_LENGTHEN * model.OPEN_STOP) and len(stops) == 2
