@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check pending test signoff sim crossings tools plots model-sweeps schematic results clean
+.PHONY: all netlists check pending test signoff sim crossings tools plots model-sweeps schematic results warm-start clean
 
 all: netlists
 
@@ -75,10 +75,22 @@ model-sweeps: all
 	  --values build/signoff/snip/spec/values.csv --run "$(RUN)"
 
 # Every bench with the stage's schematic in place of its extraction, for the datasheet (outside CI)
-BENCHES := regulation startup openloop disable stage mq_return clkgen comparator divider model
+BENCHES := regulation startup openloop disable clkgen comparator divider trip model
+STAGE_BENCHES := stage mq_return
 schematic: all
 	signoff sim signoff/snip.toml $(BENCHES) --schematic --corner tt,slow,fast,cold_high --samples 0 -j 4 \
 	  --out build/schematic
+	signoff sim signoff/snip_stage.toml $(STAGE_BENCHES) --schematic --corner tt,slow,fast,cold_high --samples 0 -j 4 \
+	  --out build/schematic-stage
+
+# benches/warm_start.spice, the state between bursts at each corner, from 8 us regulation runs at
+# the four corners that start from the committed one (outside CI); run it after a change to the
+# circuit. The divider's legs settle with a time constant of about 3 us, hence the long runs.
+warm-start: all
+	signoff sim signoff/snip.toml regulation --corner tt,slow,fast,cold_high --at run_length=8e-6 --samples 0 -j 4 \
+	  --out build/warm-start
+	python3 benches/warm_start.py build/warm-start/spec/regulation \
+	  --run "8 us regulation runs of $(shell git rev-parse --short HEAD) at the four corners"
 
 # doc/results.rst from the last whole run (make check) and make schematic
 results:

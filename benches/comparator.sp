@@ -16,11 +16,11 @@ xn2 ck ck1 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
 vref refsrc 0 pulse(0.749 0.751 62.5n 0.3n 0.3n 49.7n 100n)
 rref refsrc inn 100
 
-* The divider is held 12 mV (at the tap) below the reference for 3 us, then ramped
-* 24 mV in 12 us, 0.1 mV a decision. The model bench sets top_trip to the divider's own ratio
+* The divider is held 12 mV (at the tap) below the reference for 2 us, then ramped
+* 24 mV in 6 us, 0.2 mV a decision. The model bench sets top_trip to the divider's own ratio
 * times the reference.
 .param top_trip=3.0
-vtop topsrc 0 pwl(0 {top_trip-0.048} 3u {top_trip-0.048} 15u {top_trip+0.048})
+vtop topsrc 0 pwl(0 {top_trip-0.048} 2u {top_trip-0.048} 8u {top_trip+0.048})
 rtop topsrc top 100
 xdiv top inp 0 snip_divider
 
@@ -38,7 +38,7 @@ xn3 aboveb above 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=
 * middle are made at 1 mV of overdrive either way.
 * A failed meas keeps its old value, so each one starts from a sentinel and is checked.
 set ok = 1
-tran 0.1n 15u
+tran 0.1n 8u
 let vh = v(logic)[0]/2
 let vhi = v(logic)[0]*0.9
 let vlo = v(logic)[0]*0.1
@@ -50,9 +50,9 @@ set vlo = $&vlo
 let tapmax = -1
 let tapmin = 1
 let isup = 1
-meas tran tapmax max v(inp) from=2.9u to=2.95u
-meas tran tapmin min v(inp) from=2.9u to=2.95u
-meas tran isup avg i(vsup) from=2u to=3u
+meas tran tapmax max v(inp) from=1.9u to=1.95u
+meas tran tapmin min v(inp) from=1.9u to=1.95u
+meas tran isup avg i(vsup) from=1u to=2u
 if tapmax < 0 | tapmin > 0.9 | isup > 0
   echo "error: kick or current not measured"
   set ok = 0
@@ -63,9 +63,9 @@ let idd = -isup*1e6
 * toggling window on the ramp
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when v(above)=$vh rise=1 from=3.01u
+meas tran tfirst when v(above)=$vh rise=1 from=2.01u
 meas tran tlast when v(above)=$vh fall=last
-if tfirst < 3.1u | tlast < tfirst
+if tfirst < 2.1u | tlast < tfirst
   echo "error: no toggling window on the ramp"
   set ok = 0
   let tfirst = 5u
@@ -80,7 +80,7 @@ let taplast = -1
 let refavg = -1
 meas tran tapfirst avg v(inp) from=$&a1 to=$&a2
 meas tran taplast avg v(inp) from=$&b1 to=$&b2
-meas tran refavg avg v(inn) from=2u to=3u
+meas tran refavg avg v(inn) from=1u to=2u
 if tapfirst < 0.7 | taplast < 0.7 | refavg < 0.7
   echo "error: tap or reference not measured"
   set ok = 0

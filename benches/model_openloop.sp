@@ -1,7 +1,8 @@
 * SNIP open loop at 10 uA: regulation off, no divider, for the model's agreement
 
 * The placeholders are filled by benches/model.py: the run's header and netlist, the project's
-* cells folder, the stage step of the warm start and the length of the run.
+* cells folder, the stage step and flying-node drop of the warm start in volts, and the length
+* of the run.
 .include %HEADER%
 .include %NETLIST%
 .include %CELLS%/snip_core.spice
@@ -24,13 +25,15 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 * The 50 pF of the load is left out: it sets the ripple and the settling time, not the mean.
 iload vout 0 10u
 
-* Warm start with each stage %START% vdd above its input, below the step that 10 uA leaves, and
-* each flying node, pushed gate and input well at its stage input (as in the open-loop bench).
-.param step={%START%*vdd} mid1_ic={vdd+step} mid2_ic={vdd+2*step} out_ic={vdd+3*step}
+* Warm start with each stage %STEP% V above its input, a little below the step that the model
+* gives for 10 uA so that the output still settles from below, and each pushed gate and input
+* well at its stage input (as in the open-loop bench). The flying nodes start %DROP% V below
+* their stage input, the refill that benches/model.py estimates the input switches to miss.
+.param step=%STEP% drop=%DROP% mid1_ic={vdd+step} mid2_ic={vdd+2*step} out_ic={vdd+3*step}
 .ic v(vout)={out_ic} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
-.ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
-.ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
-.ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
+.ic v(xcore.xstage1.x_a)={vdd-drop} v(xcore.xstage1.x_b)={vdd-drop}
+.ic v(xcore.xstage2.x_a)={mid1_ic-drop} v(xcore.xstage2.x_b)={mid1_ic-drop}
+.ic v(xcore.xstage3.x_a)={mid2_ic-drop} v(xcore.xstage3.x_b)={mid2_ic-drop}
 .ic v(xcore.xstage1.c_a)={mid1_ic} v(xcore.xstage1.c_b)={mid1_ic}
 .ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
 .ic v(xcore.xstage3.c_a)={out_ic} v(xcore.xstage3.c_b)={out_ic}
@@ -40,6 +43,11 @@ iload vout 0 10u
 .ic v(xcore.xstage2.k_a)={(mid1_ic+mid2_ic)/2} v(xcore.xstage2.k_b)={(mid1_ic+mid2_ic)/2}
 .ic v(xcore.xstage3.wi_a)={mid2_ic} v(xcore.xstage3.wi_b)={mid2_ic} v(xcore.xstage3.g_a)={mid2_ic} v(xcore.xstage3.g_b)={mid2_ic} v(xcore.xstage3.z_a)={mid2_ic} v(xcore.xstage3.z_b)={mid2_ic}
 .ic v(xcore.xstage3.k_a)={(mid2_ic+out_ic)/2} v(xcore.xstage3.k_b)={(mid2_ic+out_ic)/2}
+
+* run register parked and the comparator's latch at above, as in the open-loop bench
+.ic v(xcore.above)={vdd} v(xcore.xcomparator.aboveb)=0
+.ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
+.ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
 * step capped at 0.1 ns as in the whole-circuit benches
 .options interp klu

@@ -19,17 +19,21 @@ rfb vref fb 1k
 xcore vdd_pin 0 clk vref en reg fb vout snip_core
 
 * Start below the settled output: with no load the output falls only through leakage, so a
-* start above it would read high. Each flying node starts at its stage input; anywhere higher, the
-* first cycle would dump its excess charge into the 0.5 pF inner nodes and lift them past the
-* ceiling of k times vdd. The figure is taken at the end, with its drift.
-.param mid1_ic={1.5*vdd} mid2_ic={2.2*vdd}
-.ic v(vout)={3.0*vdd} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
+* start above it would read high. At tt the output settles at 3.88 vdd, mid1 at 1.96 vdd and mid2
+* at 2.92 vdd (2.5 us run from 3.0 vdd), and the start is about 0.1 V below each. At slow the weak
+* input switches hold the chain lower, and it sinks over several microseconds, so there the output
+* still falls by about 35 mV in the last 0.5 us; no row reads the open-loop figure at slow. Each flying node
+* starts at its stage input; anywhere higher, the first cycle would dump its excess charge into the
+* inner nodes and lift them past the ceiling of k times vdd. The figure is taken at the end, with
+* its drift.
+.param mid1_ic={1.9*vdd} mid2_ic={2.85*vdd} out_ic={3.8*vdd}
+.ic v(vout)={out_ic} v(xcore.mid1)={mid1_ic} v(xcore.mid2)={mid2_ic}
 .ic v(xcore.xstage1.x_a)={vdd} v(xcore.xstage1.x_b)={vdd}
 .ic v(xcore.xstage2.x_a)={mid1_ic} v(xcore.xstage2.x_b)={mid1_ic}
 .ic v(xcore.xstage3.x_a)={mid2_ic} v(xcore.xstage3.x_b)={mid2_ic}
 .ic v(xcore.xstage1.c_a)={mid1_ic} v(xcore.xstage1.c_b)={mid1_ic}
 .ic v(xcore.xstage2.c_a)={mid2_ic} v(xcore.xstage2.c_b)={mid2_ic}
-.ic v(xcore.xstage3.c_a)={3.0*vdd} v(xcore.xstage3.c_b)={3.0*vdd}
+.ic v(xcore.xstage3.c_a)={out_ic} v(xcore.xstage3.c_b)={out_ic}
 
 * The input wells, switch gates and clamp nodes of each stage start between bursts too: wells,
 * gates and z at the stage input, k halfway to its output. With the clock stopped only off switches
@@ -41,15 +45,22 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 .ic v(xcore.xstage2.wi_a)={mid1_ic} v(xcore.xstage2.wi_b)={mid1_ic} v(xcore.xstage2.g_a)={mid1_ic} v(xcore.xstage2.g_b)={mid1_ic} v(xcore.xstage2.z_a)={mid1_ic} v(xcore.xstage2.z_b)={mid1_ic}
 .ic v(xcore.xstage2.k_a)={(mid1_ic+mid2_ic)/2} v(xcore.xstage2.k_b)={(mid1_ic+mid2_ic)/2}
 .ic v(xcore.xstage3.wi_a)={mid2_ic} v(xcore.xstage3.wi_b)={mid2_ic} v(xcore.xstage3.g_a)={mid2_ic} v(xcore.xstage3.g_b)={mid2_ic} v(xcore.xstage3.z_a)={mid2_ic} v(xcore.xstage3.z_b)={mid2_ic}
-.ic v(xcore.xstage3.k_a)={(mid2_ic+3.0*vdd)/2} v(xcore.xstage3.k_b)={(mid2_ic+3.0*vdd)/2}
+.ic v(xcore.xstage3.k_a)={(mid2_ic+out_ic)/2} v(xcore.xstage3.k_b)={(mid2_ic+out_ic)/2}
+
+* run register parked and the comparator's latch at above, so that the start does not depend on
+* where the operating point leaves them; with reg low the first decision runs the pump
+.ic v(xcore.above)={vdd} v(xcore.xcomparator.aboveb)=0
+.ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
+.ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
 * OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
-* the stage nodes drifted by 90 mV and the supply current changed sign.
+* the stage nodes drifted by 90 mV and the supply current changed sign. The raw file keeps the
+* simulator's own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
-.options interp klu
+.options klu
 .control
-tran 0.1n 2.5u 0 0.1n
+tran 0.1n 1.5u 0 0.1n
 write run.raw
 .endc
 .end
