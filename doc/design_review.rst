@@ -184,3 +184,91 @@ Figures named "this run" come from the whole ``signoff run`` named in the README
        at cold_high, so ``Cz`` came back to 54 fF with a 3.5 pF flying capacitor (design failure
        notes).
      - ``stage`` bench on the extracted stage at slow; ``startup`` and ``regulation`` at slow
+
+Review of the drawn stage and the model
+---------------------------------------
+
+The design with the drawn stage, the run decision in the clock generator and the model was
+reviewed by reading its cells, benches, measuring scripts and model, by reading the raw files of a
+clean-clone run, and by running longer whole-circuit benches on the extracted stages: start-up for
+7 us, enable toggles, a restart after a long disable, load steps after a long idle, a stopped clock
+and supply steps. These are the cases it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Start-up at slow read 4.51 us in a 4.5 us run, which was the end of the run: the measure
+       appended a pulse after the run and counted a gap of 1.5 periods as a skip. At slow the
+       output reached 2.85 V at 3.76 us and still pulsed every cycle at 7 us.
+     - breaks start-up at slow (reported met)
+     - A skip counts only where the whole skipped cycle lies inside the run, and a run that ends
+       pulsing gives no figure. The bench stops 150 ns after the first park in the band, at 12 us at
+       the latest. Start-up at slow is 10.06 us and stays open (case 20).
+     - ``startup``, ``t_reg_us`` at every corner; tests of ``measure.py`` with pulses up to the end
+       of a run at six phases of the cycle, and a skip in the last cycle of a run
+   * - 20
+     - Every gate drive is a fixed share of the supply. At slow the input switch sees 0.48 to
+       0.57 V of source-gate drive and the stage gives 5.5 uA at a 0.3 V step (37 uA at tt), so
+       start-up misses 6 us; at cold_high the same pushes put 1.51 to 1.58 V across ``Mq`` while
+       parked and 1.70 V in start-up.
+     - breaks start-up at slow and the pair rows at cold_high
+     - Open. A gate drive that does not follow the supply is the next change of the stage.
+     - ``startup`` at slow, ``pair_regulated`` and ``pair_startup`` at cold_high, all in
+       ``signoff/pending``
+   * - 21
+     - The raw files were written on a 0.1 ns grid (``.options interp``), and the pair search
+       missed the top of fast edges by about 10 mV.
+     - optimistic pair figures
+     - No bench whose pairs are searched interpolates its raw file. The start-up pair at cold_high
+       reads 1.719 V on the simulator's own points, against 1.696 V on the grid.
+     - every pair row
+   * - 22
+     - The model took its supply charge per unit of output charge from the fitted parasitic ratio
+       (22.7% at slow and 1.08 V, where the stage bench measures 3.49%), so its pump share at slow
+       was 37.2 uW where the measured slope gives about 42 uW.
+     - model accuracy
+     - The supply charge is 1 + N times the slope of supply charge over delivered charge that
+       the model bench measures in its stage runs. The fitted values are named as effective ones.
+     - ``tests/test_model.py``: an ideal pump gives exactly N + 1 units; ``model`` bench,
+       ``driver_charge_slope``
+   * - 23
+     - During the start-up ramp at slow the divider's tap reads 1.2% low, so the comparator sees
+       the output about 37 mV low while it rises.
+     - delays the first skip at slow
+     - Open, with case 20. The regulation bench meets the same slow legs of the divider as a creep
+       of the mean over microseconds after its warm start (design-failure notes).
+     - ``startup`` at slow
+   * - 24
+     - A clean-clone ``.ci/run`` took about 224 core-minutes, and two cores needed 117.5 minutes
+       of CI's 120 before start-up at slow ran long enough.
+     - no landing on a two-core machine
+     - The regulation bench starts from the levels between bursts at each corner and runs 1.6 us
+       instead of 2.4 us, start-up stops after its first skip, the disable and open-loop benches
+       are shorter, the comparator ramps in 6 us instead of 12 us, the model bench runs only at
+       1.2 V with shorter block runs, the planted divider fault is caught by the short ``trip``
+       bench, and the stage's own rows run once, in the drawn stage's configuration.
+     - a clean-clone ``.ci/run`` on two cores, its wall time and core-minutes in the README
+   * - 25
+     - The README and datasheet said that no MOS sees more than 1.5 V across any two terminals,
+       while ``signoff/pending`` held 1.70 V.
+     - documents claim what is not met
+     - Both now say where the limit holds, where it does not, and which run shows it.
+     - read at review
+   * - 26
+     - The warm starts set the stage nodes but left the clock generator's register and the
+       comparator's latch to the operating point, which put them in either state. In two of six
+       fast samples ``pb`` fell under a stage-3 ``x_b`` set for ``pb`` low, and ``Mc_b`` read
+       1.65 V from drain to gate for 280 ns.
+     - unreal stress in warm-started benches
+     - Every warm start sets the register parked and the latch to the state its node levels
+       assume (``benches/warm_start.spice`` for the regulation and disable benches, the open-loop
+       decks of their own).
+     - the mismatch samples of ``regulation`` at every corner (row ``vout_mean``), each of
+       which prints its worst pair, read in the clean-clone run named in the README

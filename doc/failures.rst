@@ -291,3 +291,45 @@ ramp is now centred on a parameter, ``top_trip`` (3.0 V in the comparator bench)
 bench sets to the divider's measured ratio times the reference. The noise deck takes the same top.
 With the fault applied the model bench gives 2.434 V at tt (a run on the tt netlist of the model
 bench, extracted stages).
+
+Start-up reported at the end of its run
+---------------------------------------
+
+The start-up figure at slow read 4.51 us in a 4.5 us run. The measure appended a made-up pulse one
+period after the run and counted a gap of 1.5 periods as a skip, so a run that ended while the pump
+still pulsed reported a skip at its end. The measure now counts a skip only where the whole skipped
+cycle lies inside the run, and a run that ends pulsing gives no figure. The bench stops 150 ns after
+the run register first parks the pump with the output above 2.85 V, and at 12 us at the latest. At
+slow the output reaches 2.85 V at 3.76 us and the loop first skips at 10.06 us, because the input
+switch works in weak inversion there (note on the weak input switch), so the row ``startup`` stays open (``signoff sim`` of
+the start-up bench at the four corners on the extracted stages, commit of this change). Stopping
+after the first skip took the run at tt from 4.5 us and 319 s of one core to 1.86 us and 172 s;
+slow now runs 10.2 us and 960 s.
+
+Regulation warm start and the divider's slow legs
+-------------------------------------------------
+
+The regulation bench started each stage's nodes at guesses (flying nodes at their stage input), and
+the inner nodes relaxed for a microsecond after the first burst, so its figures were taken from
+0.8 us of a 2.4 us run. The warm start is now a table of the levels between bursts at each corner,
+``benches/warm_start.spice``, written by ``benches/warm_start.py`` from 8 us regulation runs
+(``make warm-start``), with the run register and the comparator's latch set to the parked state
+that those levels assume. The stage nodes then hold within a few millivolts from the first burst on.
+The divider does not. Its tap settles with a time constant of about 3 us (the speed-up capacitors
+against the 0.75 MOhm of the two legs in parallel), and its rppd units hold charge on nodes inside
+the kit's model that no ``.ic`` reaches. Tried, each as the regulation bench at the four corners
+with 1.3 to 1.6 us runs:
+
+- The divider left to the operating point, with the output started at its level between bursts, at
+  its mean over the last 2 us of the long runs, or with the latch set to run at once: the output's
+  mean over the tap's crept by about 0.5% toward its settled value, and the drift read 5.0 to
+  8.5 mV at tt or slow.
+- The divider's nodes set to their levels in the long runs, read a nanosecond before the clock edge:
+  the ratio started 0.4% high at tt and crept back, and the drift read 6.9 mV there.
+
+The kept warm start sets the divider's nodes to their levels at the clock edge and leaves the first
+burst period, which carries the release of the warm start, out of the figures. The bench runs
+1.6 us and takes its figures from 0.15 us. The drift then reads 1.8, 1.6, -3.2 and 1.7 mV at tt,
+slow, fast and cold_high, and the mean lies 4 to 18 mV above the mean over the last 2 us of the
+8 us runs, which is the divider's creep (regulation bench at the four corners, commit of this
+change).
