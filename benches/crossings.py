@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ["stage", "mq_return", "clkgen", "comparator", "divider"]
+# the stage's own benches run in the drawn stage's configuration
+CONFIGS = {"stage": "snip_stage", "mq_return": "snip_stage"}
 
 # ss with hot, ff at the low supply and hot, and each passive corner against the other transistors
 CROSSINGS = [
@@ -24,18 +26,19 @@ CROSSINGS = [
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured|failed)[^:]*: (.*)$", re.I)
 
 
-def config(folder):
-    """snip.toml with the crossings added as corners of their own."""
-    text = (ROOT / "signoff" / "snip.toml").read_text()
+def config(folder, configuration):
+    """signoff/CONFIGURATION.toml with the crossings added as corners of their own."""
+    text = (ROOT / "signoff" / f"{configuration}.toml").read_text()
     for name, process, vdd, temp, res, cap, _ in CROSSINGS:
         text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
                  f'res = "{res}"\ncap = "{cap}"\nhbt = "{res}"\n')
-    path = folder / "snip_crossings.toml"
+    path = folder / f"{configuration}_crossings.toml"
     path.write_text(text)
     return path
 
 
-def run(path, bench, corner, folder):
+def run(paths, bench, corner, folder):
+    path = paths[CONFIGS.get(bench, "snip")]
     out = folder / f"{bench}-{corner}"
     command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0",
                "--out", str(out.relative_to(ROOT))]
@@ -74,8 +77,8 @@ Crossing corners
 The specified ranges allow corners that the four signed-off corners do not cover. Each block's own
 bench was run once at each of them, with the pump stages extracted from their layout and the
 other blocks as schematic, by ``make crossings`` at commit ``{commit}``
-({started}). The rows are those of ``signoff/snip.toml`` as ``signoff sim`` judged them, failures
-included.
+({started}). The rows are those of ``signoff/snip.toml`` and ``signoff/snip_stage.toml`` as
+``signoff sim`` judged them, failures included.
 
 .. code-block:: text
 
@@ -93,7 +96,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
-    path = config(folder)
+    paths = {name: config(folder, name) for name in {"snip", *CONFIGS.values()}}
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -101,7 +104,7 @@ def main(argv=None):
         commit += " with uncommitted changes"
     jobs = [(bench, corner[0]) for bench in args.benches for corner in CROSSINGS]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(path, *job, folder), jobs))
+        results = list(pool.map(lambda job: run(paths, *job, folder), jobs))
     for bench, corner, code, log in results:
         (folder / f"{bench}-{corner}.log").write_text(log)
     lines = table(results)
