@@ -82,3 +82,13 @@ def printed(text, names):
             raise MeasureError(f"{name} = {found[0]}")
         values[name] = value
     return values
+
+
+def report(figures):
+    """Print each figure as name = number for signoff; 1 if one is not finite, which voids the run."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"Error: {name} = {value}")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0

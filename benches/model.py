@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import comparator_noise  # noqa: E402
 import snip_model  # noqa: E402
-from decks import fill, run_files, simulate  # noqa: E402
+from decks import fill, report, run_files, simulate  # noqa: E402
 from measure import settled_drift, window  # noqa: E402
 from spice_files import MeasureError, read_netlist, read_raw  # noqa: E402
 from trip import REFERENCE, divider_and_comparator  # noqa: E402
@@ -282,11 +282,8 @@ def main():
     except (MeasureError, snip_model.ModelError, OSError, ValueError) as error:
         print(f"Error: {error}")
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"Error: {name} = {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
+    if report(figures):
+        return 1
     print("comparator_noise_uv and vout_noise_mv are estimates from .noise of the comparator's input pair "
           "with the divider; ngspice's devices are silent in transient")
     return 0

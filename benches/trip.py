@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trip-point bench: the model's trip point from the divider and comparator benches at this corner."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import snip_model  # noqa: E402
-from decks import block_deck, printed, run_files, simulate  # noqa: E402
+from decks import block_deck, printed, report, run_files, simulate  # noqa: E402
 from spice_files import MeasureError  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -49,12 +48,7 @@ def main():
         return 1
     figures = {"trip_v": snip_model.trip_level(blocks["ratio"], REFERENCE, blocks["offset"]),
                "ratio": blocks["ratio"], "offset_mv": 1e3 * blocks["offset"], "reference_v": REFERENCE}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"Error: {name} = {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":
