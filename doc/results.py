@@ -10,6 +10,13 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "slow", "fast", "cold_high"]
+# the corner whose own supply is the model's 1.2 V
+AT_1V2 = "tt"
+
+
+def model_runs():
+    """Folder names of the model bench's runs, one at 1.2 V for each corner."""
+    return [f"{corner}_vdd_1.2" for corner in CORNERS]
 
 
 def read(paths):
@@ -103,32 +110,32 @@ def rst(table, run, schematic=None, model=None):
 
     lines += ["Model beside the transistors", "----------------------------", "",
               "The model (``model/snip_model.py``) takes its parameters from the block runs of the model bench at",
-              "each corner of the same whole run, on the extracted stages. Its regulated figures are at the",
-              "corner's own supply and stand beside the regulation bench's (extracted stages). The open-loop",
-              "output at 10 uA is compared at 1.2 V at every corner, as the specification asks, with the",
-              "transistors (extracted stages) run open loop in the same bench.", ""]
+              "each corner of the same whole run, on the extracted stages, at 1.2 V, where the specification",
+              "compares it with the transistors. Its open-loop output at 10 uA stands beside the transistors",
+              "(extracted stages) run open loop in the same bench. Its regulated figures stand beside the",
+              "regulation bench's where that bench runs at 1.2 V too, which is at tt; at the other corners the",
+              "regulation bench runs at the corner's own supply, so the model's figure stands alone.", ""]
     rows = []
     for label, name, row, unit, digits in [("Mean output", "vout_mean_v", "function", "V", 4),
                                            ("Ripple", "ripple_mv", "ripple", "mV", 3),
-                                           ("Efficiency", "efficiency_pct", "efficiency", "%", 3)]:
-        rows.append([label, *[f"{figure(model, corner, name):.{digits}g} | {only(table, row, corner):.{digits}g} {unit}"
-                              for corner in CORNERS]])
-    rows.append(["Input power", *[f"{figure(model, corner, 'pin_uw'):.3g} | {only(table, 'input_power', corner):.3g} uW"
-                                  if table.get("input_power", {}).get(corner)
-                                  else f"{figure(model, corner, 'pin_uw'):.3g} uW (model)" for corner in CORNERS]])
-    rows.append(["Open loop at 10 uA, 1.2 V", *[
-        f"{figure(model, corner + '_vdd_1.2', 'vout_open_model_v'):.4g} | "
-        f"{figure(model, corner + '_vdd_1.2', 'vout_open_v'):.4g} V "
-        f"({figure(model, corner + '_vdd_1.2', 'open_error_signed_pct'):+.2f}%)" for corner in CORNERS]])
-    lines += list_table(["Figure (model | transistors)", *CORNERS], rows)
-    lines += ["The input power is a row at tt only. The model's shares of it, and the parameters that the",
-              "block runs gave at each corner's own supply, are below. The",
+                                           ("Efficiency", "efficiency_pct", "efficiency", "%", 3),
+                                           ("Input power", "pin_uw", "input_power", "uW", 3)]:
+        rows.append([label, *[f"{figure(model, run, name):.{digits}g} | {only(table, row, corner):.{digits}g} {unit}"
+                              if corner == AT_1V2 else f"{figure(model, run, name):.{digits}g} {unit} (model)"
+                              for corner, run in zip(CORNERS, model_runs())]])
+    rows.append(["Open loop at 10 uA", *[
+        f"{figure(model, run, 'vout_open_model_v'):.4g} | {figure(model, run, 'vout_open_v'):.4g} V "
+        f"({figure(model, run, 'open_error_signed_pct'):+.2f}%)" for run in model_runs()]])
+    lines += list_table(["Figure at 1.2 V (model | transistors)", *CORNERS], rows)
+    lines += ["The model's shares of the input power, and the parameters that the block runs gave at each",
+              "corner at 1.2 V, are below. The",
               "comparator's noise is an estimate from ``.noise`` of its input pair behind the divider at the",
               "operating point of a decision, over the noise bandwidth of its integration time, since ngspice has",
               "no periodic noise analysis and its devices are silent in transient.", ""]
     parameters = [("Flying capacitor", "flying_pf", "pF", 4),
                   ("Effective parasitic ratio (from the stage's gain)", "effective_parasitic_pct", "%", 3),
                   ("Effective switch resistance", "effective_switch_kohm", "kOhm", 3),
+                  ("Drivers' supply charge per unit a stage delivers", "driver_charge_slope", "", 4),
                   ("Stage output resistance", "stage_kohm", "kOhm", 4),
                   ("Bottom-plate swing", "phase_swing_v", "V", 4), ("Open-circuit output", "voc_v", "V", 4),
                   ("Overhead charge per running cycle", "overhead_pc", "pC", 3),
@@ -142,7 +149,7 @@ def rst(table, run, schematic=None, model=None):
                   ("Input power: pump", "pin_pump_uw", "uW", 3), ("divider", "pin_divider_uw", "uW", 3),
                   ("parasitic", "pin_parasitic_uw", "uW", 3), ("clock generator", "pin_clock_uw", "uW", 3),
                   ("comparator", "pin_comparator_uw", "uW", 3), ("leakage", "pin_leakage_uw", "uW", 3)]
-    rows = [[label, *[f"{figure(model, corner, name):.{digits}g} {unit}".strip() for corner in CORNERS]]
+    rows = [[label, *[f"{figure(model, run, name):.{digits}g} {unit}".strip() for run in model_runs()]]
             for label, name, unit, digits in parameters]
     lines += list_table(["Model parameter or share", *CORNERS], rows)
     return "\n".join(lines) + "\n"
