@@ -15,15 +15,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import comparator_noise  # noqa: E402
 import snip_model  # noqa: E402
-from decks import fill, report, run_files, simulate  # noqa: E402
+from decks import block_deck, fill, printed, report, run_files, simulate  # noqa: E402
 from measure import settled_drift, window  # noqa: E402
 from spice_files import MeasureError, read_netlist, read_raw  # noqa: E402
-from trip import REFERENCE, divider_and_comparator  # noqa: E402
 
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 PERIOD = 50e-9
 STAGES = 3
+REFERENCE = 0.75
 LOAD = 10e-6
 LOAD_CAPACITANCE = 50e-12
 
@@ -182,6 +182,30 @@ def clock_run(folder, header, netlist):
     supply = -waves["i(vsupply)"]
     return {"clock_run_charge": cycle_mean(time, supply, CLOCK_RUN) * PERIOD,
             "clock_park_charge": cycle_mean(time, supply, CLOCK_RUN + CLOCK_PARKED) * PERIOD}
+
+
+def block_run(folder, header, netlist, name, figures, replace=None):
+    """One of the project's block benches, on this run's header and netlist."""
+    deck = block_deck(BENCHES / f"{name}.sp", header, netlist, folder / f"model_{name}.sp", replace)
+    return printed(simulate(deck), figures)
+
+
+def divider_and_comparator(folder, header, netlist):
+    """Ratio and current of the divider, then offset and current of the comparator behind it.
+
+    The comparator bench ramps the divider's top across 3.0 V by default. We centre that ramp on
+    this divider's own trip (its ratio times the reference), so a divider with the wrong ratio
+    still gives the comparator a toggling window to read its offset from.
+    """
+    divider = block_run(folder, header, netlist, "divider", ["ratio", "idiv_ua"])
+    ratio = snip_model.check("ratio", divider["ratio"])
+    centre = ratio * REFERENCE
+    comparator = block_run(folder, header, netlist, "comparator", ["offset_mv", "idd_ua"],
+                           {".param top_trip=3.0": f".param top_trip={centre:.6g}"})
+    return {"ratio": ratio, "divider_current": snip_model.check("divider_current", divider["idiv_ua"] * 1e-6),
+            "offset": snip_model.check("offset", comparator["offset_mv"] * 1e-3),
+            "comparator_current": snip_model.check("comparator_current", comparator["idd_ua"] * 1e-6),
+            "ramp_centre": centre}
 
 
 # transistors

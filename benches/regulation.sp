@@ -36,10 +36,11 @@ btemperature temperature 0 v=temper
 * 0.01% (regulation at tt)
 .options klu
 
-* 1.6 us holds three bursts after 0.15 us at every corner, which the drift needs. The figures leave
-* out the first burst period, which carries the release of the warm start. make warm-start sets a
-* longer run_length, which the control block reads from the operating point.
-.param run_length=1.6u
+* The figures leave out the first burst period, which carries the release of the warm start. 1.4 us
+* then holds two whole burst periods at tt, slow and fast, which the drift needs, and one at
+* cold_high, whose drift row sets a longer run_length. make warm-start sets one too. The control
+* block reads it from the operating point.
+.param run_length=1.4u
 vrun_length run_length 0 {run_length}
 .control
 op
