@@ -75,7 +75,7 @@ model-sweeps: all
 	  --values build/signoff/snip/spec/values.csv --run "$(RUN)"
 
 # Every bench with the stage's schematic in place of its extraction, for the datasheet (outside CI)
-BENCHES := regulation startup openloop disable clkgen comparator divider trip model
+BENCHES := regulation startup openloop disable clkgen comparator divider model
 STAGE_BENCHES := stage mq_return
 schematic: all
 	signoff sim signoff/snip.toml $(BENCHES) --schematic --corner tt,slow,fast,cold_high --samples 0 -j 4 \

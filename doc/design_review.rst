@@ -249,11 +249,12 @@ and supply steps. These are the cases it found.
      - A clean-clone ``.ci/run`` took about 224 core-minutes, and two cores needed 117.5 minutes
        of CI's 120 before start-up at slow ran long enough.
      - no landing on a two-core machine
-     - The regulation bench starts from the levels between bursts at each corner and runs 1.6 us
-       instead of 2.4 us, start-up stops after its first skip, the disable and open-loop benches
-       are shorter, the comparator ramps in 6 us instead of 12 us, the model bench runs only at
-       1.2 V with shorter block runs, the planted divider fault is caught by the short ``trip``
-       bench, and the stage's own rows run once, in the drawn stage's configuration.
+     - The regulation bench starts from the levels between bursts at each corner and runs 1.4 us
+       instead of 2.4 us (1.6 us for the drift at cold_high), start-up stops after its first skip,
+       the disable and open-loop benches are shorter, the comparator ramps in 6 us instead of
+       12 us, the model bench runs only at 1.2 V with shorter block runs, the planted divider fault
+       is caught by the model's trip point on the divider bench, and the stage's own rows run once,
+       in the drawn stage's configuration.
      - a clean-clone ``.ci/run`` on two cores, its wall time and core-minutes in the README
    * - 25
      - The README and datasheet said that no MOS sees more than 1.5 V across any two terminals,
