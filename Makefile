@@ -85,9 +85,11 @@ schematic: all
 
 # benches/warm_start.spice, the state between bursts at each corner, from 8 us regulation runs at
 # the four corners that start from the committed one (outside CI); run it after a change to the
-# circuit. The divider's legs settle with a time constant of about 3 us, hence the long runs.
+# circuit. The divider's legs settle with a time constant of about 3 us, hence the long runs; bursts
+# is set above the count that 8 us holds, so that the runs go on to run_length.
 warm-start: all
-	signoff sim signoff/snip.toml regulation --corner tt,slow,fast,cold_high --at run_length=8e-6 --samples 0 -j 4 \
+	signoff sim signoff/snip.toml regulation --corner tt,slow,fast,cold_high --at run_length=8e-6 --at bursts=100 \
+	  --samples 0 -j 4 \
 	  --out build/warm-start
 	python3 benches/warm_start.py build/warm-start/spec/regulation \
 	  --run "8 us regulation runs of $(shell git rev-parse --short HEAD) at the four corners"

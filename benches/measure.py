@@ -110,16 +110,24 @@ def bursts(time, phase, high, period):
     return lengths + [count]
 
 
-def burst_starts(time, phase, high, period):
-    """Instants of the first pulse of each burst (rising crossings of high/2 not preceded by a pulse within 1.5 periods)."""
+def burst_starts(time, phase, high, period, mask=None):
+    """Instants of the first pulse of each burst: rising crossings of high/2 not preceded by a pulse
+    within 1.5 periods. The pulses are read over the whole run, so that a burst already running
+    where the mask begins does not count as a start; the starts inside the mask are returned."""
     rises = pulse_rises(time, phase, high)
-    return [t for k, t in enumerate(rises) if k == 0 or t - rises[k - 1] > 1.5 * period]
+    starts = [t for k, t in enumerate(rises) if k == 0 or t - rises[k - 1] > 1.5 * period]
+    if mask is None:
+        return starts
+    inside = time[mask]
+    if inside.size == 0:
+        return []
+    return [t for t in starts if inside[0] <= t <= inside[-1]]
 
 
 def whole_bursts(time, phase, high, period, mask):
     """The window cut to whole burst periods: from half a clock before the first burst in it to half a
     clock before the last. A window that holds fewer than two bursts holds no whole period and fails."""
-    starts = burst_starts(time[mask], phase[mask], high, period)
+    starts = burst_starts(time, phase, high, period, mask)
     if len(starts) < 2:
         raise MeasureError(f"the window holds {len(starts)} burst starts, fewer than the two that a whole period needs")
     return mask & (time >= starts[0] - period / 2) & (time < starts[-1] - period / 2)
@@ -185,7 +193,7 @@ def regulation(time, waves, devices, args):
     # A warm start must show that it settled: mean of the last whole burst period against the first.
     # A window with one whole period gives no drift, which fails the drift row of a nominal run; a
     # mismatch sample, whose bursts can come later, still gives its mean.
-    starts = burst_starts(time[span], phase[span], float(vdd[span].mean()), args.period)
+    starts = burst_starts(time, phase, float(vdd[span].mean()), args.period, span)
     if len(starts) >= 3:
         first = (time >= starts[0]) & (time < starts[1])
         last = (time >= starts[-2]) & (time < starts[-1])
@@ -195,7 +203,7 @@ def regulation(time, waves, devices, args):
 
     # burst steps over the whole run after the first pulses
     pairs_from = window(time, args.pair_start)
-    starts = burst_starts(time[pairs_from], phase[pairs_from], float(vdd[-1]), args.period)
+    starts = burst_starts(time, phase, float(vdd[-1]), args.period, pairs_from)
     steps = burst_steps(time, waves, starts, args.flying, args.stage_out, args.step_span)
     for start, row in zip(starts, steps):
         print(f"burst at {start * 1e6:.4f} us: steps " + " ".join(f"{step:.3f}" for step in row) + " V")

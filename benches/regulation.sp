@@ -36,19 +36,52 @@ btemperature temperature 0 v=temper
 * 0.01% (regulation at tt)
 .options klu
 
-* The figures leave out the first burst period, which carries the release of the warm start. 1.4 us
-* then holds two whole burst periods at tt, slow and fast, which the drift needs, and one at
-* cold_high, whose drift row sets a longer run_length. make warm-start sets one too. The control
-* block reads it from the operating point.
-.param run_length=1.4u
+* The figures leave out the first burst period, which carries the release of the warm start, and
+* take the mean, power and drift over the two whole burst periods that the next three burst starts
+* bound. The run therefore ends 100 ns after the third rise of the run register's output go past
+* 0.15 us (the post's --start), once that burst's first cycles, with their burst steps and pairs,
+* are in the file. go is waited for low first, so that a burst already running at 0.15 us is not
+* counted. run_length caps the run; a run that reaches it before the third burst holds fewer than
+* three burst starts, gives no drift and fails its row. make warm-start sets bursts high to run to
+* run_length.
+.param run_length=2u bursts=3
 vrun_length run_length 0 {run_length}
+vbursts bursts 0 {bursts}
 .control
 op
 let celsius = v(temperature)
-let stop = v(run_length)
+let cap = v(run_length)
+let wanted = v(bursts)
+set cap = $&cap
+set wanted = $&wanted
 alterparam celsius = $&celsius
 reset
-tran 0.1n $&stop 0 0.1n
+stop when time > 150n
+tran 0.1n $cap 0 0.1n
+let seen = 0
+while seen < $wanted
+  if time[length(time)-1] > $cap - 1e-12
+    break
+  end
+  delete all
+  stop when v(xcore.xclkgen.go) < 0.5
+  resume
+  if time[length(time)-1] > $cap - 1e-12
+    break
+  end
+  delete all
+  stop when v(xcore.xclkgen.go) > 0.5
+  resume
+  let seen = seen + 1
+end
+if time[length(time)-1] < $cap - 1e-12
+  let stop_at = time[length(time)-1] + 100e-9
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+let ended = time[length(time)-1]
+echo "regulation run ends at $&ended s after $&seen burst starts past 150 ns"
 write run.raw
 .endc
 .end

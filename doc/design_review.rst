@@ -96,8 +96,8 @@ Review of the first whole circuit
 
 The first whole circuit was reviewed in the same way, by reading its cells, benches and
 measuring scripts and the raw files of its whole run, and by running further whole-circuit
-benches at corners that its run did not cover. These are the cases it found and what changed.
-Figures named "this run" come from the whole ``signoff run`` named in the README.
+benches at corners that its run did not cover. These are the cases it found and what changed; its
+cases 8 to 14 are numbered 11 to 17 here. Figures named "this run" come from the whole ``signoff run`` named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,9 @@ Figures named "this run" come from the whole ``signoff run`` named in the README
      - No standard cell in SNIP. The run decision is a gate with held stack nodes in front of the
        clock generator's own register, which takes it in T4: ``runb = NAND(en, NAND(reg,
        above))``. The controller, its RTL and its flow left the project.
-     - ``clkgen`` bench, ``decision_errors`` (row ``clkgen_decisions``) and the planted fault
-       that leaves ``reg`` out of the gate; ``disable`` bench, ``cycles_after_disable`` (row
-       ``disable_park``) and ``vpair_max_v``
+     - ``clkgen`` bench, ``decision_errors`` (rows ``clkgen_decisions`` and
+       ``clkgen_decisions_low``) and the planted fault that leaves ``reg`` out of the gate;
+       ``disable`` bench, ``cycles_after_disable`` (row ``disable_park``) and ``vpair_max_v``
    * - 13
      - Between bursts the inner stage nodes sag, so a burst starts with a larger step than the
        plan assumed (1.14, 1.13 and 0.75 V at fast). Stage 3's ``in`` then jumped 0.45 V under its
@@ -192,7 +192,8 @@ The design with the drawn stage, the run decision in the clock generator and the
 reviewed by reading its cells, benches, measuring scripts and model, by reading the raw files of a
 clean-clone run, and by running longer whole-circuit benches on the extracted stages: start-up for
 7 us, enable toggles, a restart after a long disable, load steps after a long idle, a stopped clock
-and supply steps. These are the cases it found.
+and supply steps. These are the cases it found; its cases 15 to 22 are numbered 19 to 26 here, after
+the cases of the earlier reviews and of this project's own checks.
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +250,15 @@ and supply steps. These are the cases it found.
      - A clean-clone ``.ci/run`` took about 224 core-minutes, and two cores needed 117.5 minutes
        of CI's 120 before start-up at slow ran long enough.
      - no landing on a two-core machine
-     - The regulation bench starts from the levels between bursts at each corner and runs 1.4 us
-       instead of 2.4 us (1.6 us for the drift at cold_high), start-up stops after its first skip,
+     - The regulation bench starts from the levels between bursts at each corner and ends 100 ns
+       after its third burst start past 0.15 us (1.15 us at tt, 1.65 us at cold_high, in place of
+       2.4 us and a second run for the drift at cold_high), start-up stops after its first skip,
        the disable and open-loop benches are shorter, the comparator ramps in 6 us instead of
-       12 us, the model bench runs only at 1.2 V with shorter block runs, the planted divider fault
-       is caught by the model's trip point on the divider bench, and the stage's own rows run once,
-       in the drawn stage's configuration.
+       12 us, the divider's step response runs with a 1 ns step cap, the model bench runs only at
+       1.2 V with shorter block runs, the planted divider fault is caught by the model's trip point
+       on the divider bench, the planted clock-generator fault reruns one clock-generator run (row
+       ``clkgen_decisions_low``), and the stage's own rows run once, in the drawn stage's
+       configuration.
      - a clean-clone ``.ci/run`` on two cores, its wall time and core-minutes in the README
    * - 25
      - The README and datasheet said that no MOS sees more than 1.5 V across any two terminals,

@@ -278,7 +278,10 @@ cycles, and ngspice's failed measures voided the run. The deck already counts su
 a sentinel and names the cycle in ``decision_errors``, so the four width measures are now listed
 in the bench's ``may_fail``. With the fault applied, ``signoff sim`` of the clock-generator bench
 at tt then gives 7 decision errors (cycles 3 to 8 and 19) and 14 measure failures, and the row
-``clkgen_decisions`` fails on its figure.
+``clkgen_decisions`` fails on its figure. The fault now names the row ``clkgen_decisions_low``, the
+same figure at ff, 1.08 V and 105 C, which shares its run with ``clkgen_dead_time_low``: the fault
+then reruns one clock-generator run instead of four, and there it gives the same 7 decision errors
+(``signoff sim`` with the patch applied to a copy).
 
 Model bench: the comparator's ramp assumed a ratio of 4
 ------------------------------------------------------
@@ -328,8 +331,12 @@ with 1.3 to 1.6 us runs:
   the ratio started 0.4% high at tt and crept back, and the drift read 6.9 mV there.
 
 The kept warm start sets the divider's nodes to their levels at the clock edge and leaves the first
-burst period, which carries the release of the warm start, out of the figures. The bench runs
-1.6 us and takes its figures from 0.15 us. The drift then reads 1.8, 1.6, -3.2 and 1.7 mV at tt,
-slow, fast and cold_high, and the mean lies 4 to 18 mV above the mean over the last 2 us of the
-8 us runs, which is the divider's creep (regulation bench at the four corners, commit of this
-change).
+burst period, which carries the release of the warm start, out of the figures, which are taken
+from 0.15 us. The bench first ran 1.4 us, which holds two whole burst periods at tt, slow and fast,
+and the drift read 0.8, 1.3 and -3.2 mV there; at cold_high the bursts come every 0.5 us, and a
+second, 1.6 us run of the same bench read 1.7 mV. The bench now ends 100 ns after the third burst
+start past 0.15 us (a ``stop when`` chain on the run register's output), so that every corner holds
+its two whole periods in one run: 1.154 us at tt and 1.653 us at cold_high, with the same figures
+at tt as the 1.4 us run and a drift of 1.66 mV at cold_high (regulation bench at tt and cold_high,
+this change). The mean lies 3 to 18 mV above the mean over the last 2 us of the 8 us runs, which is
+the divider's creep (regulation bench at the four corners, the change that set the divider's nodes).

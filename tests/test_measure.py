@@ -192,6 +192,14 @@ def test_regulation_with_two_bursts_gives_no_drift(tmp_path, capsys):
     assert "fewer than the three" in out
 
 
+def test_burst_running_at_the_window_start_is_not_a_start():
+    # a burst of three cycles from 100 ns runs through a window that begins at 160 ns
+    time, phase = pulses([100e-9, 150e-9, 200e-9, 420e-9, 720e-9])
+    mask = measure.window(time, 160e-9)
+    assert measure.burst_starts(time, phase, 1.2, 50e-9, mask) == pytest.approx([420e-9, 720e-9], abs=2e-10)
+    assert measure.burst_starts(time, phase, 1.2, 50e-9) == pytest.approx([100e-9, 420e-9, 720e-9], abs=2e-10)
+
+
 def test_regulation_with_one_burst_fails(tmp_path, capsys):
     time, phase = pulses([420e-9], stop=1e-6)
     waves = regulation_waves(time, phase, np.full(time.size, 3.0))
