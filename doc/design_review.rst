@@ -259,7 +259,10 @@ the cases of the earlier reviews and of this project's own checks.
        on the divider bench, the planted clock-generator fault reruns one clock-generator run (row
        ``clkgen_decisions_low``), and the stage's own rows run once, in the drawn stage's
        configuration.
-     - a clean-clone ``.ci/run`` on two cores, its wall time and core-minutes in the README
+     - a clean-clone ``.ci/run`` on two cores, its wall time and core-minutes in the README. The
+       run of b510e50 was green in 108.2 minutes and 213.9 core-minutes on a machine that ran the
+       regulation bench at about half the speed of the one before, so the budget is still open
+       (design-failure notes).
    * - 25
      - The README and datasheet said that no MOS sees more than 1.5 V across any two terminals,
        while ``signoff/pending`` held 1.70 V.

@@ -340,3 +340,21 @@ its two whole periods in one run: 1.154 us at tt and 1.653 us at cold_high, with
 at tt as the 1.4 us run and a drift of 1.66 mV at cold_high (regulation bench at tt and cold_high,
 this change). The mean lies 3 to 18 mV above the mean over the last 2 us of the 8 us runs, which is
 the divider's creep (regulation bench at the four corners, the change that set the divider's nodes).
+
+Whole run over the two-core budget
+----------------------------------
+
+The clean-clone ``.ci/run`` of 8e930bd on two cores failed on two items of the drawn stage's
+configuration that ``signoff/pending`` did not list: ``stage_parasitic`` and the schematic item of
+``stage_junction_forward``. Since the stage bench's own rows moved into that configuration, signoff
+counts them as schematic while the clock generator that drives the stage is not drawn, as it does
+``stage_pair``. Both stand in ``signoff/pending`` now, and every other item of that run gave the
+figures in the README. The run took 106.6 minutes of wall time and 211 core-minutes, against 100
+and 150. The machine is slow (the regulation bench at tt took 199 s on one of its cores where the
+machine of the session before took 92 s), and the cuts of this change (the regulation bench ending
+after its third burst start, the divider's 1 ns step cap, the clock-generator fault on one run) did
+not make up for it. The clean-clone run of b510e50 on two cores, with both items listed, was green
+and took 108.2 minutes and 213.9 core-minutes, so the budget is still not met. The regulation
+bench's 28 runs (82 core-minutes) and start-up at slow (27) are the large shares; the first waits
+for a warm start that also holds in the first burst period, the second for the gate drive of the
+next issue.
