@@ -29,7 +29,8 @@ set idiv315 = $&idiv315
 alter vtop dc = 3.0
 
 * step response, against the final value that the ratio gives. The step's corners are breakpoints,
-* and a 1 ns cap gave the same figures to five digits as 0.1 ns at tt in an eighth of the time.
+* and a 1 ns cap gave the same figures to five digits as 0.1 ns at tt in an eighth of the time
+* (signoff sim of this bench at tt, schematic, 415d869).
 tran 1n 10u
 let tapstart = -1
 let tap50 = -1

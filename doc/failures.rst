@@ -281,7 +281,8 @@ at tt then gives 7 decision errors (cycles 3 to 8 and 19) and 14 measure failure
 ``clkgen_decisions`` fails on its figure. The fault now names the row ``clkgen_decisions_low``, the
 same figure at ff, 1.08 V and 105 C, which shares its run with ``clkgen_dead_time_low``: the fault
 then reruns one clock-generator run instead of four, and there it gives the same 7 decision errors
-(``signoff sim`` with the patch applied to a copy).
+(``signoff sim`` of the clock-generator bench on the extracted stages, with the patch applied to
+a copy of 415d869).
 
 Model bench: the comparator's ramp assumed a ratio of 4
 ------------------------------------------------------
@@ -337,8 +338,8 @@ and the drift read 0.8, 1.3 and -3.2 mV there; at cold_high the bursts come ever
 second, 1.6 us run of the same bench read 1.7 mV. The bench now ends 100 ns after the third burst
 start past 0.15 us (a ``stop when`` chain on the run register's output), so that every corner holds
 its two whole periods in one run: 1.154 us at tt and 1.653 us at cold_high, with the same figures
-at tt as the 1.4 us run and a drift of 1.66 mV at cold_high (regulation bench at tt and cold_high,
-this change). The mean lies 3 to 18 mV above the mean over the last 2 us of the 8 us runs, which is
+at tt as the 1.4 us run and a drift of 1.66 mV at cold_high (``signoff sim`` of the regulation
+bench at tt and cold_high on the extracted stages, 8e930bd). The mean lies 3 to 18 mV above the mean over the last 2 us of the 8 us runs, which is
 the divider's creep (regulation bench at the four corners, the change that set the divider's nodes).
 
 Whole run over the two-core budget
