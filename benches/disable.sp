@@ -17,11 +17,12 @@ rreg reg_src reg 1k
 xcore vdd_pin 0 clk vref en reg fb vout snip_core
 xdivider vout fb 0 snip_divider
 
-* Load: 10 uA while regulating, then 200 uA from 0.3 us, so that 50 pF drains in under a
-* microsecond instead of 15 us. A faster fall is the harder case for the nodes that must follow
-* the output down through the forward diodes. The tanh keeps the sink from pulling the output
-* below ground.
-vscale scale 0 pwl(0 1 300n 1 350n 20)
+* Load: 10 uA while regulating, then 400 uA from 0.3 us, so that 50 pF drains in about 0.4 us
+* instead of 15 us and the run ends at 0.95 us. A faster fall is the harder case for the nodes
+* that must follow the output down through the forward diodes; against 200 uA and a 1.3 us run,
+* the worst pair moved by 1.2 mV at most over the four corners. The tanh keeps the sink from
+* pulling the output below ground.
+vscale scale 0 pwl(0 1 300n 1 350n 40)
 bload vout 0 i = 10u*v(scale)*tanh(v(vout)/0.1)
 cload vout 0 50p
 
@@ -31,15 +32,15 @@ cload vout 0 50p
 btemperature temperature 0 v=temper
 .include warm_start.spice
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns. The raw file
-* keeps the simulator's own points for the pair search.
+* The step is capped at 0.5 ns, as in the regulation bench, whose comment gives the figures at
+* other caps. The raw file keeps the simulator's own points for the pair search.
 .options klu
 .control
 op
 let celsius = v(temperature)
 alterparam celsius = $&celsius
 reset
-tran 0.1n 1.3u 0 0.1n
+tran 0.1n 0.95u 0 0.5n
 write run.raw
 .endc
 .end

@@ -49,12 +49,12 @@ iload vout 0 10u
 .ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
 .ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
-* step capped at 0.1 ns as in the whole-circuit benches
+* step capped at 0.5 ns as in the whole-circuit benches (regulation bench)
 .options interp klu
 .control
 set num_threads=1
 save v(vout) v(vdd_pin) i(vsupply)
-tran 0.1n %STOP%n 0 0.1n
+tran 0.1n %STOP%n 0 0.5n
 write run.raw
 .endc
 .end

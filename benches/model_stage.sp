@@ -55,8 +55,8 @@ xcres cres_src 0 cap_cmim w=%CRES_W% l=%CRES_L%
 
 %IC%
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns as in the
-* whole-circuit benches.
+* This short block run keeps a step cap of 0.1 ns: at 0.5 ns the flying capacitance that the
+* model reads from it moved by 0.2% and the fitted switch resistance by 21% (model bench, tt).
 .options klu
 .control
 set num_threads=1

@@ -45,8 +45,7 @@ xwout0 out0 0 cparasitic c=15f
 .ic v(xlow0.x_a)={vdd+e0} v(xlow0.x_b)={vdd+e0} v(xs0.x_a)={2*vdd} v(xs0.x_b)={2*vdd}
 .ic v(xhigh0.x_a)={3*vdd-e0} v(xhigh0.x_b)={3*vdd-e0}
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns as in the
-* whole-circuit benches.
+* The step is capped at 0.1 ns, as in the stage bench, whose comment says why.
 .options klu
 .control
 set num_threads=1

@@ -53,14 +53,16 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 .ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
 .ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
-* the stage nodes drifted by 90 mV and the supply current changed sign. The raw file keeps the
-* simulator's own points, because the pair search looks for peaks on fast edges.
+* The step is capped at 0.5 ns, and ngspice's truncation-error control shortens it on the edges.
+* Against a cap of 0.05 ns the regulation bench at tt gave the same mean and ripple within 0.1 mV,
+* the worst pair within 1 mV and the input power 0.25% low; a cap of 0.1 ns took 1.8 times the
+* time points and 1.26 times the time (design-failure notes). The raw file keeps the simulator's
+* own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu
 .control
-tran 0.1n 1.5u 0 0.1n
+tran 0.1n 1.5u 0 0.5n
 write run.raw
 .endc
 .end

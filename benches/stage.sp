@@ -109,8 +109,8 @@ xwout3 out3 0 cparasitic c=15f
 .ic v(xlow3.x_a)={vdd+e3} v(xlow3.x_b)={vdd+e3} v(xs3.x_a)={2*vdd} v(xs3.x_b)={2*vdd}
 .ic v(xhigh3.x_a)={3*vdd-e3} v(xhigh3.x_b)={3*vdd-e3}
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns as in the
-* whole-circuit benches.
+* This short block run keeps a step cap of 0.1 ns: at 0.5 ns the stage's output currents moved
+* by up to 0.3% (tt).
 .options klu
 .csparam vddc={vdd}
 .control

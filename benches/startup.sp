@@ -20,9 +20,11 @@ xtop vdd_pin 0 clk vref en reg vout snip_top
 bload vout 0 i = 10u*tanh(v(vout)/0.1)
 cload vout 0 50p
 
-* OSDI devices give ngspice no truncation error, so the step is capped at 0.1 ns; at 0.2 ns
-* the stage nodes drifted by 90 mV and the supply current changed sign. The raw file keeps the
-* simulator's own points, because the pair search looks for peaks on fast edges.
+* The step is capped at 0.5 ns, and ngspice's truncation-error control shortens it on the edges.
+* Against a cap of 0.05 ns the regulation bench at tt gave the same mean and ripple within 0.1 mV,
+* the worst pair within 1 mV and the input power 0.25% low; a cap of 0.1 ns took 1.8 times the
+* time points and 1.26 times the time (design-failure notes). The raw file keeps the simulator's
+* own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu
@@ -32,7 +34,7 @@ cload vout 0 50p
 * then gives no figure, which fails the row.
 .control
 stop when v(vout) > 2.85
-tran 0.1n 12u 0 0.1n uic
+tran 0.1n 12u 0 0.5n uic
 if time[length(time)-1] < 11.99e-6
   delete all
   stop when v(xtop.xcore.xclkgen.go) < 0.5

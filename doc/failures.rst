@@ -19,8 +19,32 @@ An open-loop run of the core at tt with the step limited to 0.2 ns put stage 1's
 2.35 V instead of 2.44 V and showed the supply absorbing 215 uA. At 0.5 ns and 2 ns it was
 worse, and with reltol=1e-3 or trapezoidal integration the stage nodes climbed past 3.5 V.
 ngspice gets no truncation error from the OSDI transistor models, so nothing shortened the
-step across the internal clock edges. The whole-circuit benches now cap the step at 0.1 ns,
-where the figures agree with runs at 50 ps and 25 ps within 1 mV (open loop, tt, 1 us).
+step across the internal clock edges. The whole-circuit benches then capped the step at 0.1 ns,
+where the figures agreed with runs at 50 ps and 25 ps within 1 mV (open loop, tt, 1 us).
+
+That cause was wrong: ngspice does take truncation error from the OSDI models' charges (with
+trtol=1 the open-loop run at tt took 28,000 time points against 23,000 at the default of 7), and
+the loss on that earlier circuit was not explained. On today's circuit the caps compare as follows
+(``signoff sim`` on the extracted stages, working tree of the change that moved the cap):
+
+- Regulation bench at tt, against a 0.05 ns cap (mean 3.02269 V, ripple 62.44 mV, input power
+  73.17 uW, worst pair 1.31505 V): at 0.1 ns the same within 0.03 mV, 0.03 mV, 0.05% and 0.9 mV;
+  at 0.5 ns within 0.02 mV, 0.02 mV, 0.25% low and 0.7 mV; at 1 ns within 0.12 mV, 0.1 mV, 0.5%
+  low and 0.7 mV. With reltol=1e-3 at 1 ns the mean read 25 mV high.
+- Open loop at tt: 4.65436 V at 0.1 ns, 4.65435 V at 0.5 ns, 4.65439 V at 1 ns and 4.6548 V at
+  5 ns, with the worst pair within 0.2 mV.
+- Regulation at cold_high, start-up at cold_high, the disable bench and the clock generator at tt
+  moved by less than 0.5 mV in every pair and excursion and by 3 ps in the dead times. Start-up at
+  slow skipped first one cycle earlier (10.007 us against 10.057 us).
+
+The whole-circuit benches and the clock-generator bench now cap the step at 0.5 ns, where the
+truncation-error control sets the step on the clock generator's edges; larger caps saved little
+more. Run at the same time on this machine, one core each, the cap cut the user time of the
+regulation bench from 146 to 116 s at tt and from 279 to 228 s at cold_high, of the disable bench
+at tt from 206 to 152 s, of the clock generator at fast (two runs) from 605 to 487 s, of the open
+loop at slow from 290 to 254 s and of start-up at tt from 329 to 304 s. The short block runs keep
+0.1 ns: at 0.5 ns the stage bench's currents moved by 0.3% and the model's fitted switch resistance
+by 21%.
 
 Weak input switch at slow
 -------------------------
