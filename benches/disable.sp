@@ -32,7 +32,7 @@ cload vout 0 50p
 btemperature temperature 0 v=temper
 .include warm_start.spice
 
-* The step is capped at 0.5 ns, as in the regulation bench, whose comment gives the figures at
+* The step is capped at 0.5 ns, as in the open-loop bench, whose comment gives the figures at
 * other caps. The raw file keeps the simulator's own points for the pair search.
 .options klu
 .control

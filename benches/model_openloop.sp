@@ -49,7 +49,7 @@ iload vout 0 10u
 .ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
 .ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
-* step capped at 0.5 ns as in the whole-circuit benches (regulation bench)
+* step capped at 0.5 ns as in the open-loop bench
 .options interp klu
 .control
 set num_threads=1

@@ -29,11 +29,11 @@ cload vout 0 50p
 btemperature temperature 0 v=temper
 .include warm_start.spice
 
-* The step is capped at 0.5 ns, and ngspice's truncation-error control shortens it on the edges.
-* Against a cap of 0.05 ns the regulation bench at tt gave the same mean and ripple within 0.1 mV,
-* the worst pair within 1 mV and the input power 0.25% low; a cap of 0.1 ns took 1.8 times the
-* time points and 1.26 times the time (design-failure notes). The raw file keeps the simulator's
-* own points, because the pair search looks for peaks on fast edges.
+* The step is capped at 0.1 ns. At 0.5 ns, where the other whole-circuit benches run, this bench
+* gave the same figures at tt within 0.02 mV and 0.25% of input power and took 0.79 times the
+* time, but the sixth mismatch sample at slow stopped with 'timestep too small' on vdd_pin as the
+* run register parked (clean-clone run of 927e82d; design-failure notes). The raw file keeps the
+* simulator's own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu
@@ -59,7 +59,7 @@ set wanted = $&wanted
 alterparam celsius = $&celsius
 reset
 stop when time > 150n
-tran 0.1n $cap 0 0.5n
+tran 0.1n $cap 0 0.1n
 let seen = 0
 while seen < $wanted
   if time[length(time)-1] > $cap - 1e-12

@@ -37,9 +37,13 @@ the loss on that earlier circuit was not explained. On today's circuit the caps 
   moved by less than 0.5 mV in every pair and excursion and by 3 ps in the dead times. Start-up at
   slow skipped first one cycle earlier (10.007 us against 10.057 us).
 
-The whole-circuit benches and the clock-generator bench now cap the step at 0.5 ns, where the
-truncation-error control sets the step on the clock generator's edges; larger caps saved little
-more. Run at the same time on this machine, one core each, the cap cut the user time of the
+The start-up, open-loop and disable benches, the model's open-loop run and the clock-generator
+bench now cap the step at 0.5 ns, where the truncation-error control sets the step on the clock
+generator's edges; larger caps saved little more. The regulation bench ran at 0.5 ns in the
+clean-clone run of 927e82d too, and its sixth mismatch sample at slow stopped there with 'timestep
+too small' on ``vdd_pin`` at 0.728 us, as the run register parked the pump, which voided the
+mean-with-mismatch row; the other 27 runs gave their figures. The regulation bench went back to
+0.1 ns, where two whole runs before had given every sample. Run at the same time on this machine, one core each, the cap cut the user time of the
 regulation bench from 146 to 116 s at tt and from 279 to 228 s at cold_high, of the disable bench
 at tt from 206 to 152 s, of the clock generator at fast (two runs) from 605 to 487 s, of the open
 loop at slow from 290 to 254 s and of start-up at tt from 329 to 304 s. The short block runs keep
@@ -365,6 +369,16 @@ its two whole periods in one run: 1.154 us at tt and 1.653 us at cold_high, with
 at tt as the 1.4 us run and a drift of 1.66 mV at cold_high (``signoff sim`` of the regulation
 bench at tt and cold_high on the extracted stages, 8e930bd). The mean lies 3 to 18 mV above the mean over the last 2 us of the 8 us runs, which is
 the divider's creep (regulation bench at the four corners, the change that set the divider's nodes).
+
+The first burst period would shorten every run by a third if it could be kept. In the runs of
+927e82d it reads, against the next, 7 mV low with 14% more input power at tt and 8.3 mV low with 23%
+more at fast (0.4 and 1.8 mV at slow and cold_high): the first burst starts 12 mV below the later
+ones at tt, one cycle's droop under the table's level, which the 8 us runs left. Tried once more:
+the levels read from the bench's own runs, one cycle before their third burst, in place of the 8 us
+runs' (regulation bench at the four corners, working tree of 927e82d). At fast the first period
+still read 8 mV low with 22% more input power, because the bursts that followed started 10 mV higher
+than in the runs that gave the levels, and at tt the burst period alternated between 350 and 400 ns,
+so that the periods' means went 3.024, 3.021 and 3.017 V. The kept table stays.
 
 Whole run over the two-core budget
 ----------------------------------
