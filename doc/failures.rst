@@ -397,3 +397,12 @@ and took 108.2 minutes and 213.9 core-minutes, so the budget is still not met. T
 bench's 28 runs (82 core-minutes) and start-up at slow (27) are the large shares; the first waits
 for a warm start that also holds in the first burst period, the second for the gate drive of the
 next issue.
+
+The next change capped the step at 0.5 ns on every whole-circuit bench (note on charge lost with
+long time steps) and drained the disable bench faster. Its clean-clone run (927e82d) voided the
+mean-with-mismatch row on one regulation sample at slow ('timestep too small'), so the regulation
+bench went back to 0.1 ns. The clean-clone run of 20eb132 on two cores was green in 92.3
+minutes and 183.2 core-minutes: the wall time is within the budget, the core-minutes are not.
+What is left is mostly the regulation bench (67.2 core-minutes at 0.1 ns, 57.7 at 0.5 ns) and
+start-up at slow (23.1), which wait for a regulation bench that holds at 0.5 ns in every sample
+and for the gate drive of the next issue.

@@ -30,7 +30,7 @@ ss, 1.32 V and -40 C.
 ## Results
 
 All figures come from the whole `signoff run` of both configurations in the clean-clone `.ci/run`
-of commit b510e50 on two cores (rc 0, SIGNOFF OPEN on both), with the three pump stages extracted
+of commit 20eb132 on two cores (rc 0, SIGNOFF OPEN on both), with the three pump stages extracted
 from their layout and the clock generator, comparator and divider as schematic. Signoff counts
 every whole-circuit row as "met on the schematic" because the clock generator, comparator and
 divider are not drawn. `doc/results.rst` lists every row at every corner and the model beside
@@ -42,17 +42,17 @@ stage's schematic, was not rerun for this commit, so no schematic figures stand 
 | Mean output, nominal | 2.85 to 3.15 V | 3.023 V | 2.994 V | 3.040 V | 3.036 V |
 | Mean output, six mismatch samples | 2.85 to 3.15 V | 2.980 to 3.023 V | 2.964 to 2.998 V | 3.007 to 3.049 V | 3.008 to 3.045 V |
 | Ripple, peak to peak | 120 mV | 62 mV | 23 mV | 82 mV | 94 mV |
-| Start-up from zero, to the first skipped cycle | 6 us | 1.71 us | **10.06 us** | 1.55 us | 1.30 us |
+| Start-up from zero, to the first skipped cycle | 6 us | 1.71 us | **10.01 us** | 1.55 us | 1.30 us |
 | Open-loop output, no load | 4.4 V at tt | 4.65 V |  |  |  |
 | Largest terminal pair, regulated | 1.5 V | 1.314 V | 1.221 V | 1.436 V | **1.514 V** |
-| Largest terminal pair, start-up | 1.5 V | 1.458 V | 1.491 V | **1.519 V** | **1.719 V** |
+| Largest terminal pair, start-up | 1.5 V | 1.459 V | 1.492 V | **1.519 V** | **1.719 V** |
 | Largest terminal pair, open loop | 1.5 V | 1.309 V | 1.179 V | 1.419 V | 1.453 V |
-| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.314 V | 1.181 V | 1.436 V | 1.455 V |
+| Largest terminal pair, disabled under load (own row) | 1.5 V | 1.314 V | 1.182 V | 1.437 V | 1.454 V |
 | Largest terminal pair, stage bench (drawn stage's row) | 1.5 V | 1.233 V | 1.293 V | 1.355 V | 1.405 V |
 | Efficiency | 25 % (40 % stretch at tt) | 41.3 % | 38.1 % | 35.9 % | 39.1 % |
 | Input power | 160 uW at tt | 73 uW |  |  |  |
 | Divider current | 1 uA | 0.75 uA | 0.68 uA | 0.81 uA | 0.69 uA |
-| Model against transistors, open loop at 10 uA and 1.2 V | 3 % | 0.17 % | 0.02 % | 0.51 % | 0.76 % |
+| Model against transistors, open loop at 10 uA and 1.2 V | 3 % | 0.15 % | 0.08 % | 0.54 % | 0.81 % |
 
 Figures in bold are not met and stand in `signoff/pending`. The start-up figure is the first
 cycle slot with no pulse that lies whole inside the run, which ends 150 ns after it. The pairs are
@@ -70,21 +70,24 @@ not drawn, so signoff counts them as schematic and they stay listed.
 
 ### CI time
 
-The clean-clone `.ci/run` of b510e50 restricted to two cores (`taskset -c 0,1`, empty HOME,
-`/usr/bin/time -v`) was green (rc 0) and took 108.2 minutes of wall time and 213.9 core-minutes
-(user plus system time). That is over the 100 minutes and 150 core-minutes that CI on a two-core
-machine allows, so the budget is not met. This machine is slow: one of its cores ran the
-regulation bench at tt (the 1.4 us deck of 415d869) in 199 s, where the machine of the session
-before took 92 s. The shares, in core-minutes, are read from the run folders of the
-clean-clone run of 8e930bd, which ran the same benches with the same figures: regulation 82 (28
-runs, the nominal run and six mismatch samples at each of the four corners), start-up 41 (27 of
-them at slow, which runs 10.2 us to its first skip), model 32, open loop 15, clock generator 15
-(six runs), disable 9, the drawn stage's configuration about 10 (DRC, extraction, stage and Mq
-benches), comparator 3, planted faults 2 and divider 0.3. This change cut three things. The
-regulation bench now ends after its third burst start: 1.15 us at tt and 0.76 us at slow, against
-1.4 us, with no second 1.6 us run for the drift at cold_high. The divider's step response runs
-with a 1 ns step cap, 5.5 s a run against 44 s over 16 runs. The planted clock-generator fault
-reruns one clock-generator run instead of four.
+The clean-clone `.ci/run` of 20eb132 restricted to two cores (`taskset -c 0,1`, empty HOME,
+`/usr/bin/time -v`) was green (rc 0) and took 92.3 minutes of wall time and 183.2 core-minutes
+(user plus system time). The wall time is within CI's 100 minutes for a two-core machine; the
+core-minutes are over its 150, so the budget is not met. The shares, in core-minutes from the run
+folders of that run: regulation 67.2 (28 runs, the nominal run and six mismatch samples at each
+of the four corners), start-up 34.4 (23.1 of them at slow, which runs 10.2 us to its first skip),
+model 29.7, open loop 13.1, clock generator 13.5 (six runs), disable 6.5, comparator 3.7, and
+the drawn stage's configuration, the planted faults, the tests and the builds the rest. This
+change capped the step at 0.5 ns on the start-up, open-loop, disable and clock-generator benches
+and the model's open-loop run, where the pairs and levels moved by a millivolt at most and
+start-up at slow skipped first one cycle earlier (design-failure notes), and drains the disable bench with 400 uA, so that it ends at 0.95 us instead of 1.3 us.
+The regulation bench went back to its 0.1 ns cap: at 0.5 ns its 28 runs took 57.7 core-minutes in
+the clean-clone run of 927e82d, but the sixth mismatch sample at slow stopped there with
+'timestep too small'. That run took 78.1 minutes and 155 core-minutes for the first configuration
+alone, which failed on that sample, so the second did not run. The same decks ran about 14 %
+slower in the run of 20eb132 than in that of 927e82d, so the machine's speed moves by about that
+much between runs. It is a slow machine: one of its cores ran the regulation bench at tt in 146 s,
+and the 1.4 us deck of 415d869 in 199 s where the machine of the session before took 92 s.
 
 ## Model
 
@@ -99,9 +102,9 @@ driven by the clock generator, the clock generator alone, the comparator and div
 and `.noise` of the comparator's input pair behind the divider for its noise, which is an
 estimate, since ngspice has no periodic noise analysis and its devices are silent in transient).
 It then runs the transistors open loop at 10 uA and 1.2 V until the output has settled and
-prints the model's error, 0.02 to 0.76 % over the four corners in the run above.
+prints the model's error, 0.08 to 0.81 % over the four corners in the run above.
 
-| Figure at 1.2 V, run of b510e50 | tt (model / transistors) | slow (model) | fast (model) | cold_high (model) |
+| Figure at 1.2 V, run of 20eb132 | tt (model / transistors) | slow (model) | fast (model) | cold_high (model) |
 |---|---|---|---|---|
 | Mean output | 3.019 / 3.023 V | 3.013 V | 3.017 V | 3.022 V |
 | Ripple | 73 / 62 mV | 61 mV | 70 mV | 75 mV |
@@ -170,7 +173,7 @@ needed.
 ## Open items
 
 Everything that is not met yet is listed, with its reason, in `signoff/pending`, which CI
-prints first. Start-up at slow takes 10.06 us against the specification's 6 us, because the input
+prints first. Start-up at slow takes 10.01 us against the specification's 6 us, because the input
 switch works in weak inversion at ss, 1.08 V and -40 C. The terminal-pair rows at `cold_high`
 (start-up and regulation) and at fast (start-up) are open, as is the stage's own budget for the
 forward bias of `z` into its well at `cold_high` and at one crossing (ss with fast passives).
