@@ -60,7 +60,7 @@ blift1 mid1 0 i = v(lift)*(v(mid1) - {vdd + (3 - vdd)/3})/400
 blift2 mid2 0 i = v(lift)*(v(mid2) - {vdd + 2*(3 - vdd)/3})/400
 blift3 vout 0 i = v(lift)*(v(vout) - 3)/400
 
-* The step is capped at 0.5 ns as in the whole-circuit benches; against 0.1 ns the dead times
+* The step is capped at 0.5 ns as in the open-loop bench; against 0.1 ns the dead times
 * and edges at tt moved by 3 ps at most and the excursions by 0.12 mV
 .options klu
 .control

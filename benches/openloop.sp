@@ -56,9 +56,9 @@ xcore vdd_pin 0 clk vref en reg fb vout snip_core
 * The step is capped at 0.5 ns, and ngspice's truncation-error control shortens it on the edges.
 * Against a cap of 0.05 ns the regulation bench at tt gave the same mean and ripple within 0.1 mV,
 * the worst pair within 1 mV and the input power 0.25% low, and a cap of 0.1 ns took 1.8 times the
-* time points (design-failure notes); the regulation bench itself keeps 0.1 ns, as its comment
-* says. The raw file keeps the simulator's own points, because the pair search looks for peaks on
-* fast edges.
+* time points; this bench's output at tt moved by 0.01 mV (design-failure notes). The regulation
+* bench itself keeps 0.1 ns, as its comment says. The raw file keeps the simulator's own points,
+* because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu

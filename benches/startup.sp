@@ -20,12 +20,8 @@ xtop vdd_pin 0 clk vref en reg vout snip_top
 bload vout 0 i = 10u*tanh(v(vout)/0.1)
 cload vout 0 50p
 
-* The step is capped at 0.5 ns, and ngspice's truncation-error control shortens it on the edges.
-* Against a cap of 0.05 ns the regulation bench at tt gave the same mean and ripple within 0.1 mV,
-* the worst pair within 1 mV and the input power 0.25% low, and a cap of 0.1 ns took 1.8 times the
-* time points (design-failure notes); the regulation bench itself keeps 0.1 ns, as its comment
-* says. The raw file keeps the simulator's own points, because the pair search looks for peaks on
-* fast edges.
+* The step is capped at 0.5 ns, as in the open-loop bench, whose comment gives the figures at
+* other caps. The raw file keeps the simulator's own points for the pair search.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu
