@@ -32,13 +32,21 @@ xn3 aboveb above 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=
 
 .save v(logic) v(inp) v(inn) v(ck) v(above) i(vsup)
 
+* The step is capped at 0.5 ns; ngspice took 0.1 ns from the print step before. The decision time
+* at 1 mV of overdrive moves with the step at every cap, since the integration error adds to the
+* latch's starting imbalance: at tt it read 2.397, 2.356, 2.327 and 2.324 ns at caps of 0.05, 0.1,
+* 0.2 and 0.5 ns, and the offset -3.178, -3.178, -3.183 and -3.185 mV; at slow 0.5 ns moved the
+* offset by 0.21 mV, about one decision's step of the ramp, and the decision time from 3.272 to
+* 3.225 ns. The run takes about half the time of the 0.1 ns cap (comparator bench at tt, the caps
+* run side by side on one core each).
+.options klu
 .control
 * The decisions toggle while the tap is within 1 mV of the trip point. The first rise of above
 * and its last fall bound that window, its centre gives the offset, and the decisions in its
 * middle are made at 1 mV of overdrive either way.
 * A failed meas keeps its old value, so each one starts from a sentinel and is checked.
 set ok = 1
-tran 0.1n 8u
+tran 0.1n 8u 0 0.5n
 let vh = v(logic)[0]/2
 let vhi = v(logic)[0]*0.9
 let vlo = v(logic)[0]*0.1

@@ -44,8 +44,11 @@ CLOCK_PARKED = 200e-9
 
 # Transistor open loop, at the supply of the specification's agreement row only. Each stage
 # starts OPEN_BELOW under the step that the model gives for 10 uA, so the output settles from
-# below, and the run is lengthened by half until it has settled, at most twice. The third run,
-# 2.8 us, is still longer than a start at 0.8 vdd a stage needs.
+# below. One run checks its own drift at OPEN_FIRST and every OPEN_EVERY after, and ends at the
+# first check where it has settled, or at OPEN_LIMIT, which is still longer than a start at 0.8 vdd
+# a stage needs. It replaces reruns from the start that were lengthened by half: at cold_high the
+# first, 1.25 us, still drifted by 4.1 mV, and the second ran 1.875 us from the start again (clean-
+# clone run of 20eb132).
 #
 # The flying nodes start below their stage input by the loss of stage gain that the real
 # parasitic does not explain, which we take as the refill that the input switches miss. The real
@@ -56,9 +59,9 @@ CLOCK_PARKED = 200e-9
 AGREEMENT_VDD = 1.2
 OPEN_BELOW = 10e-3
 FLYING_PARASITIC = 0.035
-OPEN_STOP = 1.25e-6
-OPEN_TRIES = 3
-OPEN_LENGTHEN = 1.5
+OPEN_FIRST = 1.0e-6
+OPEN_EVERY = 0.25e-6
+OPEN_LIMIT = 2.8e-6
 SETTLED_MV = 2.0
 SETTLE_SPAN = 500e-9
 AVERAGE = 100e-9
@@ -212,25 +215,27 @@ def divider_and_comparator(folder, header, netlist):
 
 def open_loop(folder, header, netlist, step, drop):
     """Open-loop output at 10 uA and its drift over the last 0.5 us, from a warm start with each
-    stage step volts above its input and each flying node drop volts below it; the run is
-    lengthened until the drift is below SETTLED_MV."""
-    stop = OPEN_STOP
-    for attempt in range(1, OPEN_TRIES + 1):
-        places = {"HEADER": header, "NETLIST": netlist, "CELLS": CELLS, "STEP": f"{step:.6g}",
-                  "DROP": f"{drop:.6g}", "STOP": ns(stop)}
-        simulate(fill(BENCHES / "model_openloop.sp", places, folder / "model_openloop.sp"))
-        time, waves = read_raw(folder / "run.raw")
-        if "vout" not in waves:
-            raise MeasureError("the open-loop run has no vout")
-        last = window(time, time[-1] - AVERAGE)
-        vout = float(np.trapezoid(waves["vout"][last], time[last]) / (time[last][-1] - time[last][0]))
-        drift = 1e3 * settled_drift(time, waves["vout"], SETTLE_SPAN, AVERAGE)
-        print(f"open loop, run {attempt} of {stop * 1e6:g} us from {step:.4f} V a stage: vout {vout:.4f} V, "
-              f"drift {drift:+.2f} mV over the last {SETTLE_SPAN * 1e6:g} us")
-        if abs(drift) < SETTLED_MV:
-            return vout, drift, stop
-        stop *= OPEN_LENGTHEN
-    raise MeasureError(f"the open-loop output had not settled after {OPEN_TRIES} runs (drift {drift:+.2f} mV)")
+    stage step volts above its input and each flying node drop volts below it. The deck ends at
+    the first of its checks where the drift is below SETTLED_MV; a run that reached OPEN_LIMIT
+    still drifting fails."""
+    places = {"HEADER": header, "NETLIST": netlist, "CELLS": CELLS, "STEP": f"{step:.6g}",
+              "DROP": f"{drop:.6g}", "FIRST": ns(OPEN_FIRST), "EVERY": ns(OPEN_EVERY),
+              "LIMIT": ns(OPEN_LIMIT), "SETTLED": f"{SETTLED_MV:g}", "SPAN": ns(SETTLE_SPAN),
+              "AVERAGE": ns(AVERAGE)}
+    simulate(fill(BENCHES / "model_openloop.sp", places, folder / "model_openloop.sp"))
+    time, waves = read_raw(folder / "run.raw")
+    if "vout" not in waves:
+        raise MeasureError("the open-loop run has no vout")
+    last = window(time, time[-1] - AVERAGE)
+    vout = float(np.trapezoid(waves["vout"][last], time[last]) / (time[last][-1] - time[last][0]))
+    drift = 1e3 * settled_drift(time, waves["vout"], SETTLE_SPAN, AVERAGE)
+    stop = float(time[-1])
+    print(f"open loop, {stop * 1e6:g} us from {step:.4f} V a stage: vout {vout:.4f} V, "
+          f"drift {drift:+.2f} mV over the last {SETTLE_SPAN * 1e6:g} us")
+    if abs(drift) >= SETTLED_MV:
+        raise MeasureError(f"the open-loop output had not settled by the end of its {stop * 1e6:g} us run "
+                           f"(drift {drift:+.2f} mV)")
+    return vout, drift, stop
 
 
 # model

@@ -1,8 +1,8 @@
 * SNIP open loop at 10 uA: regulation off, no divider, for the model's agreement
 
 * The placeholders are filled by benches/model.py: the run's header and netlist, the project's
-* cells folder, the stage step and flying-node drop of the warm start in volts, and the length
-* of the run.
+* cells folder, the stage step and flying-node drop of the warm start in volts, and the times,
+* span and drift limit of the run's settling checks.
 .include %HEADER%
 .include %NETLIST%
 .include %CELLS%/snip_core.spice
@@ -49,12 +49,36 @@ iload vout 0 10u
 .ic v(xcore.xclkgen.m1)={vdd} v(xcore.xclkgen.m2)=0 v(xcore.xclkgen.m3)={vdd}
 .ic v(xcore.xclkgen.s1)=0 v(xcore.xclkgen.s2)={vdd} v(xcore.xclkgen.s3)=0 v(xcore.xclkgen.go)=0
 
-* step capped at 0.5 ns as in the open-loop bench
+* Step capped at 0.5 ns as in the open-loop bench. The run checks its own drift: it stops at
+* %FIRST% ns and every %EVERY% ns after, and ends at the first stop where the mean over the last
+* %AVERAGE% ns differs from the mean %SPAN% ns earlier by less than %SETTLED% mV, or at %LIMIT% ns.
+* benches/model.py takes the figure and its drift from the raw file, and fails a run that ended
+* unsettled.
 .options interp klu
 .control
 set num_threads=1
 save v(vout) v(vdd_pin) i(vsupply)
-tran 0.1n %STOP%n 0 0.5n
+let check = %FIRST%e-9
+stop when time > $&check
+tran 0.1n %LIMIT%n 0 0.5n
+let now = time[length(time)-1]
+while now < %LIMIT%e-9 - 1e-12
+  let late_from = now - %AVERAGE%e-9
+  let early_to = now - %SPAN%e-9
+  let early_from = early_to - %AVERAGE%e-9
+  meas tran late avg v(vout) from=$&late_from to=$&now
+  meas tran early avg v(vout) from=$&early_from to=$&early_to
+  let drift = 1e3*(late - early)
+  echo "open loop at $&now s: drift $&drift mV over the last %SPAN% ns"
+  if abs(drift) < %SETTLED%
+    break
+  end
+  let check = now + %EVERY%e-9
+  delete all
+  stop when time > $&check
+  resume
+  let now = time[length(time)-1]
+end
 write run.raw
 .endc
 .end

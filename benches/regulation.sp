@@ -31,9 +31,10 @@ btemperature temperature 0 v=temper
 
 * The step is capped at 0.1 ns. At 0.5 ns, where the other whole-circuit benches run, this bench
 * gave the same figures at tt within 0.02 mV and 0.25% of input power and took 0.79 times the
-* time, but the sixth mismatch sample at slow stopped with 'timestep too small' on vdd_pin as the
-* run register parked (clean-clone run of 927e82d; design-failure notes). The raw file keeps the
-* simulator's own points, because the pair search looks for peaks on fast edges.
+* time, but the sixth mismatch sample at slow stopped with 'timestep too small' on vdd_pin while
+* the comparator regenerated (clean-clone run of 927e82d), and at 0.25 ns too; trapezoidal
+* integration stopped the nominal run at slow in the same way (design-failure notes). The raw
+* file keeps the simulator's own points, because the pair search looks for peaks on fast edges.
 * KLU is about 10% faster here than the default sparse solver, with the same figures within
 * 0.01% (regulation at tt)
 .options klu

@@ -149,7 +149,8 @@ cases 8 to 14 are numbered 11 to 17 here. Figures named "this run" come from the
        outputs. The open-loop bench starts below its output, has no load, and prints the drift of
        its figure over the last 0.5 us; the regulation bench prints the drift of its mean between
        the first and last whole burst period. The model bench's open loop at 10 uA starts below its
-       output in the same way and is lengthened until that drift is under 2 mV.
+       output in the same way and runs until that drift is under 2 mV, checked every 0.25 us
+       from 1 us.
      - rows ``openloop_settled`` (5 mV), ``regulation_settled`` (5 mV) and ``model_open_settled``
        (2 mV, at 1.2 V at every corner)
    * - 15

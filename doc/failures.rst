@@ -380,6 +380,40 @@ still read 8 mV low with 22% more input power, because the bursts that followed 
 than in the runs that gave the levels, and at tt the burst period alternated between 350 and 400 ns,
 so that the periods' means went 3.024, 3.021 and 3.017 V. The kept table stays.
 
+Regulation runs stopped by 'timestep too small' at longer steps
+--------------------------------------------------------------
+
+The sixth mismatch sample at slow that stopped at 0.5 ns in the clean-clone run of 927e82d stops in
+the same way when its deck and cells from that run are run alone: at 0.7275 us, 2.3 ns after a
+falling clock edge, while the comparator regenerates (both outputs near 0.6 V) and the clock
+generator's delay chain (``wa``, ``a2``, ``a3``) switches. Newton failed at every step from 0.23 ns
+down to 6e-22 s. With a cap of 0.25 ns the same sample stopped at 0.6777 us, again 2.5 ns after a
+falling edge; with itl4=40 or 100 it stopped at the same instant as without. It ran through with a
+cap of 0.2, 0.3 or 0.4 ns, with abstol=1e-11, vntol=1e-5 or gmin=1e-10, with the supply's 0.5 Ohm
+taken out, and with trapezoidal integration, each changing where the steps fall. So no cap above
+0.1 ns is safe by itself, and the failure is rare and depends on the step sequence, which may also
+differ on another machine's floating point.
+
+Trapezoidal integration at 0.5 ns gave the figures of Gear at 0.1 ns (regulation at tt: mean
+3.02266 V in both, ripple 62.40 against 62.41 mV, input power 73.29 against 73.13 uW, worst pair
+1.3126 against 1.3142 V; at cold_high the pair 1.51414 against 1.51448 V; start-up at cold_high
+1.72005 against 1.7186 V; open loop at tt 4.65417 against 4.65435 V) with 39% fewer Newton
+iterations in the regulation bench at tt (32,162 against 52,395) and 25% fewer in start-up at tt
+(68,864 against 91,694). It then stopped with 'timestep too small' on the supply node in the
+regulation bench's nominal run at slow (27.6 ns, 2.4 ns after a falling clock edge) and in the
+clock-generator bench at tt and 105 C, so every bench keeps Gear. Gear's iterations in the
+regulation bench at tt were 45,256, 44,172, 43,344 and 42,676 at caps of 0.2, 0.3, 0.4 and 0.5 ns
+(``rusage``); maxord=3 and itl4=40 left the 52,395 of 0.1 ns unchanged and abstol=1e-11 gave 52,082.
+(Each run here is the bench's deck from a signoff run folder, run alone with ngspice.)
+
+Kept from this round: the comparator bench caps its step at 0.5 ns instead of the 0.1 ns that
+ngspice took from the print step (the deck gives the figures at each cap), which halves its runs and
+the model bench's comparator run, and the model bench's open loop checks its own drift every
+0.25 us from 1 us and ends once settled, instead of rerunning from the start 1.5 times longer. At
+cold_high it now ends at 1.75 us with a drift of 1.46 mV and the same agreement (0.82% against
+0.81%), where it ran 1.25 us and then 1.875 us before (model bench at cold_high, working tree of
+this change, against the clean-clone run of 20eb132).
+
 Whole run over the two-core budget
 ----------------------------------
 

@@ -1,5 +1,4 @@
 import json
-import re
 import math
 import sys
 from pathlib import Path
@@ -186,24 +185,20 @@ def test_missing_capacitor_fails():
 
 def test_open_loop_starts_at_the_given_step(tmp_path, monkeypatch):
     decks = []
-    time = np.linspace(0, model.OPEN_STOP, 2001)
+    time = np.linspace(0, 1.25e-6, 2001)
     monkeypatch.setattr(model, "simulate", lambda deck: decks.append(Path(deck).read_text()))
     monkeypatch.setattr(model, "read_raw", lambda path: (time, {"vout": np.full_like(time, 4.44)}))
     vout, drift, stop = model.open_loop(tmp_path, "header.spice", "netlist.spice", 1.071, 0.0716)
-    assert (vout, drift, stop) == (pytest.approx(4.44), pytest.approx(0.0), model.OPEN_STOP)
+    assert (vout, drift, stop) == (pytest.approx(4.44), pytest.approx(0.0), pytest.approx(1.25e-6))
     assert len(decks) == 1 and ".param step=1.071 drop=0.0716 " in decks[0]
+    assert "let check = 1000e-9" in decks[0] and "tran 0.1n 2800n 0 0.5n" in decks[0]
+    assert "let check = now + 250e-9" in decks[0] and "if abs(drift) < 2\n" in decks[0]
 
 
-def test_open_loop_is_lengthened_while_it_drifts(tmp_path, monkeypatch):
-    stops = []
-
-    def raw(path):
-        time = np.linspace(0, stops[-1], 2001)
-        # 10 mV/us on the first run only
-        return time, {"vout": 4.4 + (1e4 * time if len(stops) == 1 else 0 * time)}
-
-    monkeypatch.setattr(model, "simulate", lambda deck: stops.append(float(re.search(
-        r"tran 0.1n (\S+)n", Path(deck).read_text()).group(1)) * 1e-9))
-    monkeypatch.setattr(model, "read_raw", raw)
-    vout, drift, stop = model.open_loop(tmp_path, "header.spice", "netlist.spice", 1.071, 0.0716)
-    assert stop == pytest.approx(model.OPEN_LENGTHEN * model.OPEN_STOP) and len(stops) == 2
+def test_open_loop_that_ends_drifting_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, model.OPEN_LIMIT, 2001)
+    monkeypatch.setattr(model, "simulate", lambda deck: None)
+    # 10 mV/us to the end of the run
+    monkeypatch.setattr(model, "read_raw", lambda path: (time, {"vout": 4.4 + 1e4 * time}))
+    with pytest.raises(MeasureError, match="had not settled by the end of its 2.8 us run"):
+        model.open_loop(tmp_path, "header.spice", "netlist.spice", 1.071, 0.0716)
