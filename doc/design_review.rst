@@ -212,7 +212,7 @@ the cases of the earlier reviews and of this project's own checks.
      - breaks start-up at slow (reported met)
      - A skip counts only where the whole skipped cycle lies inside the run, and a run that ends
        pulsing gives no figure. The bench stops 150 ns after the first park in the band, at 12 us at
-       the latest. Start-up at slow is 10.01 us (run of 20eb132) and stays open (case 20).
+       the latest. Start-up at slow is 10.01 us (runs of 20eb132 and 27efef9) and stays open (case 20).
      - ``startup``, ``t_reg_us`` at every corner; tests of ``measure.py`` with pulses up to the end
        of a run at six phases of the cycle, and a skip in the last cycle of a run
    * - 20
@@ -264,7 +264,9 @@ the cases of the earlier reviews and of this project's own checks.
        run of b510e50 was green in 108.2 minutes and 213.9 core-minutes on a machine that ran the
        regulation bench at about half the speed of the one before. With a 0.5 ns step cap on
        every whole-circuit bench but the regulation bench, the run of 20eb132 was green in 92.3
-       minutes and 183.2 core-minutes, so the core-minutes are still open (design-failure
+       minutes and 183.2 core-minutes. With the comparator's step capped at 0.5 ns and the
+       model's open loop ending at its first settled check, the run of 27efef9 was green in 80.7
+       minutes and 160.0 core-minutes, so the core-minutes are still open (design-failure
        notes).
    * - 25
      - The README and datasheet said that no MOS sees more than 1.5 V across any two terminals,

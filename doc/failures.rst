@@ -401,8 +401,12 @@ Trapezoidal integration at 0.5 ns gave the figures of Gear at 0.1 ns (regulation
 iterations in the regulation bench at tt (32,162 against 52,395) and 25% fewer in start-up at tt
 (68,864 against 91,694). It then stopped with 'timestep too small' on the supply node in the
 regulation bench's nominal run at slow (27.6 ns, 2.4 ns after a falling clock edge) and in the
-clock-generator bench at tt and 105 C, so every bench keeps Gear. Gear's iterations in the
-regulation bench at tt were 45,256, 44,172, 43,344 and 42,676 at caps of 0.2, 0.3, 0.4 and 0.5 ns
+clock-generator bench at tt and 105 C, so every bench keeps Gear. Damped with xmu=0.3 or 0.4,
+trapezoidal integration ran through both of those runs, but the damping costs accuracy: against
+the 0.05 ns Gear run at tt it read the input power 1.5, 0.80, 0.46 and 0.16% high and the worst
+pair 2.2, 3.4, 3.4 and 2.5 mV low at xmu of 0.3, 0.4, 0.45 and 0.5 (33,446, 33,066, 32,202 and
+32,162 iterations), and a pair read low is the wrong side of a 1.5 V limit. Gear's iterations in
+the regulation bench at tt were 45,256, 44,172, 43,344 and 42,676 at caps of 0.2, 0.3, 0.4 and 0.5 ns
 (``rusage``); maxord=3 and itl4=40 left the 52,395 of 0.1 ns unchanged and abstol=1e-11 gave 52,082.
 (Each run here is the bench's deck from a signoff run folder, run alone with ngspice.)
 
@@ -440,3 +444,13 @@ minutes and 183.2 core-minutes: the wall time is within the budget, the core-min
 What is left is mostly the regulation bench (67.2 core-minutes at 0.1 ns, 57.7 at 0.5 ns) and
 start-up at slow (23.1), which wait for a regulation bench that holds at 0.5 ns in every sample
 and for the gate drive of the next issue.
+
+With the comparator's 0.5 ns cap and the model's open loop that ends at its first settled check
+(note on regulation runs stopped at longer steps), the clean-clone run of 27efef9 on two cores was
+green in 80.7 minutes and 160.0 core-minutes, still over. Its shares: regulation 67.2, start-up
+29.1 (19.6 at slow), model 21.5, open loop 11.6, clock generator 10.8, the drawn stage's bench 8.5,
+disable 5.6 and comparator 1.6 core-minutes. The unchanged decks other than the regulation bench
+ran 11 to 20% faster than in the run of 20eb132, so part of the drop is the machine. Without a
+change to the circuit the floor is close to this run: the regulation bench needs its 0.1 ns cap
+in all 28 runs until a longer step is shown to hold in every sample, and start-up at slow runs to
+its first skip at 10 us until the gate drive is redesigned.

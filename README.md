@@ -30,7 +30,7 @@ ss, 1.32 V and -40 C.
 ## Results
 
 All figures come from the whole `signoff run` of both configurations in the clean-clone `.ci/run`
-of commit 20eb132 on two cores (rc 0, SIGNOFF OPEN on both), with the three pump stages extracted
+of commit 27efef9 on two cores (rc 0, SIGNOFF OPEN on both), with the three pump stages extracted
 from their layout and the clock generator, comparator and divider as schematic. Signoff counts
 every whole-circuit row as "met on the schematic" because the clock generator, comparator and
 divider are not drawn. `doc/results.rst` lists every row at every corner and the model beside
@@ -52,7 +52,7 @@ stage's schematic, was not rerun for this commit, so no schematic figures stand 
 | Efficiency | 25 % (40 % stretch at tt) | 41.3 % | 38.1 % | 35.9 % | 39.1 % |
 | Input power | 160 uW at tt | 73 uW |  |  |  |
 | Divider current | 1 uA | 0.75 uA | 0.68 uA | 0.81 uA | 0.69 uA |
-| Model against transistors, open loop at 10 uA and 1.2 V | 3 % | 0.15 % | 0.08 % | 0.54 % | 0.81 % |
+| Model against transistors, open loop at 10 uA and 1.2 V | 3 % | 0.14 % | 0.10 % | 0.55 % | 0.82 % |
 
 Figures in bold are not met and stand in `signoff/pending`. The start-up figure is the first
 cycle slot with no pulse that lies whole inside the run, which ends 150 ns after it. The pairs are
@@ -70,24 +70,31 @@ not drawn, so signoff counts them as schematic and they stay listed.
 
 ### CI time
 
-The clean-clone `.ci/run` of 20eb132 restricted to two cores (`taskset -c 0,1`, empty HOME,
-`/usr/bin/time -v`) was green (rc 0) and took 92.3 minutes of wall time and 183.2 core-minutes
-(user plus system time). The wall time is within CI's 100 minutes for a two-core machine; the
-core-minutes are over its 150, so the budget is not met. The shares, in core-minutes from the run
-folders of that run: regulation 67.2 (28 runs, the nominal run and six mismatch samples at each
-of the four corners), start-up 34.4 (23.1 of them at slow, which runs 10.2 us to its first skip),
-model 29.7, open loop 13.1, clock generator 13.5 (six runs), disable 6.5, comparator 3.7, and
-the drawn stage's configuration, the planted faults, the tests and the builds the rest. This
-change capped the step at 0.5 ns on the start-up, open-loop, disable and clock-generator benches
-and the model's open-loop run, where the pairs and levels moved by a millivolt at most and
-start-up at slow skipped first one cycle earlier (design-failure notes), and drains the disable bench with 400 uA, so that it ends at 0.95 us instead of 1.3 us.
-The regulation bench went back to its 0.1 ns cap: at 0.5 ns its 28 runs took 57.7 core-minutes in
-the clean-clone run of 927e82d, but the sixth mismatch sample at slow stopped there with
-'timestep too small'. That run took 78.1 minutes and 155 core-minutes for the first configuration
-alone, which failed on that sample, so the second did not run. The same decks ran about 14 %
-slower in the run of 20eb132 than in that of 927e82d, so the machine's speed moves by about that
-much between runs. It is a slow machine: one of its cores ran the regulation bench at tt in 146 s,
-and the 1.4 us deck of 415d869 in 199 s where the machine of the session before took 92 s.
+The clean-clone `.ci/run` of 27efef9 restricted to two cores (`taskset -c 0,1`, empty HOME,
+`/usr/bin/time -v`) was green (rc 0) and took 80.7 minutes of wall time and 160.0 core-minutes
+(user plus system time); for its first ten minutes four single-core ngspice runs of the step study
+below shared the machine's other cores. The wall time is within CI's 100 minutes for a two-core
+machine; the core-minutes are over its 150, so the budget is not met. The shares, in
+core-minutes from the run folders of that run: regulation 67.2 (28 runs, the nominal run and six
+mismatch samples at each of the four corners), start-up 29.1 (19.6 of them at slow, which runs
+10.2 us to its first skip), model 21.5, open loop 11.6, clock generator 10.8 (six runs), the drawn
+stage's bench 8.5, disable 5.6, comparator 1.6, and the planted faults, the stage's layout checks,
+the tests and the builds the rest.
+
+This change capped the comparator bench's step at 0.5 ns (ngspice had taken 0.1 ns from the print
+step), which halved its runs and the model bench's comparator runs, and let the model bench's open
+loop end at its first check with a drift under 2 mV instead of rerunning from the start 1.5 times
+longer (at cold_high 1.75 us in place of 1.25 and 1.875 us). The clean-clone run of 20eb132 took
+92.3 minutes and 183.2 core-minutes; between the two runs the unchanged decks other than the
+regulation bench ran 11 to 20 % faster (start-up at slow 1174 s against 1389 s) and the regulation
+bench took the same 67.2 core-minutes, so part of the difference is the machine's speed, which
+moves between runs. The regulation bench keeps its 0.1 ns cap. Longer steps or trapezoidal
+integration save 14 to 39 % of its Newton iterations, but Gear at 0.25 and 0.5 ns and plain
+trapezoidal integration each stopped a run with 'timestep too small', damped trapezoidal
+integration read the input power high and the worst pair low, and Gear at 0.2 to 0.4 ns ran the
+stopped sample through but was not tried over the whole bench (design-failure notes). What is left over the budget waits on start-up at slow within 6 us, which the gate-drive
+redesign is to give (about 8 core-minutes), and on a regulation bench that holds a longer step in
+every sample.
 
 ## Model
 
@@ -102,9 +109,9 @@ driven by the clock generator, the clock generator alone, the comparator and div
 and `.noise` of the comparator's input pair behind the divider for its noise, which is an
 estimate, since ngspice has no periodic noise analysis and its devices are silent in transient).
 It then runs the transistors open loop at 10 uA and 1.2 V until the output has settled and
-prints the model's error, 0.08 to 0.81 % over the four corners in the run above.
+prints the model's error, 0.10 to 0.82 % over the four corners in the run above.
 
-| Figure at 1.2 V, run of 20eb132 | tt (model / transistors) | slow (model) | fast (model) | cold_high (model) |
+| Figure at 1.2 V, run of 27efef9 | tt (model / transistors) | slow (model) | fast (model) | cold_high (model) |
 |---|---|---|---|---|
 | Mean output | 3.019 / 3.023 V | 3.013 V | 3.017 V | 3.022 V |
 | Ripple | 73 / 62 mV | 61 mV | 70 mV | 75 mV |
