@@ -418,6 +418,22 @@ cold_high it now ends at 1.75 us with a drift of 1.46 mV and the same agreement 
 0.81%), where it ran 1.25 us and then 1.875 us before (model bench at cold_high, working tree of
 this change, against the clean-clone run of 20eb132).
 
+A longer pz low time at slow (probe)
+-----------------------------------
+
+A probe for the gate-drive redesign, not a kept change: with the starved NMOS of both tap-5
+inverters of the clock generator at 5 um instead of 2.6 um, the ``pz`` low time at slow went from
+1.24 to 1.68 ns. The extracted stage at slow then gave 7.5 uA at a 0.3 V burst step against
+5.5 uA, with 0.508 V of drive on ``Mi`` at a step of 0 against 0.483 V, so 0.44 ns more of preset
+bought 25 mV: time is not what mainly holds the preset back, and how far ``z`` falls below
+``in``, which sets how hard ``Mq`` conducts, is the likelier limit. The dead time T2
+at ss, 1.08 V and 105 C rose to 4.94 ns against the 5 ns limit, and an internal node of the clock
+generator went 148 mV past a rail there against 100 mV (stage bench and clock-generator bench at
+slow, working tree of 55daff3). On the stage's schematic at slow, ``Mq`` at 2 um instead of 1 um
+gave 32.9 against 32.2 uA at 0.3 V. The gap between the schematic's 32 uA and the extracted
+5.5 uA comes with the drawn wiring on ``g`` and ``z`` (7.1 and 7.9 fF a branch in the extracted
+netlist), as the note on drawn wiring on the pushed gates found.
+
 Whole run over the two-core budget
 ----------------------------------
 
