@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import comparator_noise  # noqa: E402
 import snip_model  # noqa: E402
 from decks import block_deck, fill, printed, report, run_files, simulate  # noqa: E402
-from measure import settled_drift, window  # noqa: E402
+from measure import mean, settled_drift, window  # noqa: E402
 from spice_files import MeasureError, read_netlist, read_raw  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -85,8 +85,7 @@ def capacitor_sizes(netlist, plus, minus, cell="snip_stage"):
 
 def cycle_mean(time, values, end, cycles=CYCLES):
     """Time-weighted mean over the whole cycles that end at end."""
-    mask = window(time, end - cycles * PERIOD, end)
-    return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+    return mean(time, values, window(time, end - cycles * PERIOD, end))
 
 
 def plateaus(time, values, high, mask):
@@ -226,8 +225,7 @@ def open_loop(folder, header, netlist, step, drop):
     time, waves = read_raw(folder / "run.raw")
     if "vout" not in waves:
         raise MeasureError("the open-loop run has no vout")
-    last = window(time, time[-1] - AVERAGE)
-    vout = float(np.trapezoid(waves["vout"][last], time[last]) / (time[last][-1] - time[last][0]))
+    vout = mean(time, waves["vout"], window(time, time[-1] - AVERAGE))
     drift = 1e3 * settled_drift(time, waves["vout"], SETTLE_SPAN, AVERAGE)
     stop = float(time[-1])
     print(f"open loop, {stop * 1e6:g} us from {step:.4f} V a stage: vout {vout:.4f} V, "

@@ -408,7 +408,9 @@ pair 2.2, 3.4, 3.4 and 2.5 mV low at xmu of 0.3, 0.4, 0.45 and 0.5 (33,446, 33,0
 32,162 iterations), and a pair read low is the wrong side of a 1.5 V limit. Gear's iterations in
 the regulation bench at tt were 45,256, 44,172, 43,344 and 42,676 at caps of 0.2, 0.3, 0.4 and 0.5 ns
 (``rusage``); maxord=3 and itl4=40 left the 52,395 of 0.1 ns unchanged and abstol=1e-11 gave 52,082.
-(Each run here is the bench's deck from a signoff run folder, run alone with ngspice.)
+(Each run here is the bench's deck with the extracted stages, taken from a signoff run folder of
+the clean-clone runs of 927e82d or 20eb132 or of ``signoff sim`` on this change's working tree,
+and run alone with ngspice.)
 
 Kept from this round: the comparator bench caps its step at 0.5 ns instead of the 0.1 ns that
 ngspice took from the print step (the deck gives the figures at each cap), which halves its runs and
