@@ -285,3 +285,9 @@ the cases of the earlier reviews and of this project's own checks.
        decks of their own).
      - the mismatch samples of ``regulation`` at every corner (row ``vout_mean``), each of
        which prints its worst pair, read in the clean-clone run named in the README
+   * - 27
+     - Documents gave start-up's pair miss at two corners, the open loop's pair as met from any
+       start, and no ``vref`` source impedance.
+     - documents claim what is not met
+     - Now naming the failing conditions and the 100 Ohm source.
+     - read at review

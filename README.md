@@ -4,9 +4,13 @@ SNIP is a regulated charge pump for an image sensor on IHP SG13G2. It lifts the 
 supply to a 3.0 V rail that carries 10 uA into 50 pF for the pixel reset and transfer gates.
 It uses sg13_lv devices only, and only the n-well-to-substrate junctions are meant to see the
 full output. Every transistor stays within 1.5 V across any two of its terminals in regulation at
-tt, slow and fast, in the open loop and while disabled at all four corners, and in start-up at tt
-and slow. Start-up at fast and cold_high (1.519 and 1.719 V) and regulation at cold_high
-(1.514 V) still pass the limit in the run named under Results, and stand in `signoff/pending`.
+tt, slow and fast; while disabled, and in the open loop once it runs, at all four corners; and in
+start-up at the tt and slow corners. Start-up passes 1.5 V at fast and cold_high (1.519 and
+1.719 V in the run named under Results), and also at 1.32 V and -40 C with typical and fast
+devices, at ss with 1.32 V and 105 C and at ss with 1.2 V and -40 C; the start-up bench runs at
+the four corners only. Started from zero with `reg` low, the open loop passes 1.5 V as start-up
+does, at slow and cold_high, at ss with 1.32 V and 105 C and at ff with 1.32 V and -40 C.
+Regulation at cold_high passes it too (1.514 V). All of these stand in `signoff/pending`.
 
 The pump has three two-branch stages of PMOS switches on cap_cmim flying capacitors. In each
 branch a small auxiliary PMOS and an auxiliary capacitor turn a charge-transfer PMOS off
@@ -46,7 +50,7 @@ stage's schematic, was not rerun for this commit, so no schematic figures stand 
 | Open-loop output, no load | 4.4 V at tt | 4.65 V |  |  |  |
 | Largest terminal pair, regulated | 1.5 V | 1.314 V | 1.221 V | 1.436 V | **1.514 V** |
 | Largest terminal pair, start-up | 1.5 V | 1.459 V | 1.492 V | **1.519 V** | **1.719 V** |
-| Largest terminal pair, open loop | 1.5 V | 1.309 V | 1.179 V | 1.419 V | 1.453 V |
+| Largest terminal pair, open loop once running (bench starts near its settled levels) | 1.5 V | 1.309 V | 1.179 V | 1.419 V | 1.453 V |
 | Largest terminal pair, disabled under load (own row) | 1.5 V | 1.314 V | 1.182 V | 1.437 V | 1.454 V |
 | Largest terminal pair, stage bench (drawn stage's row) | 1.5 V | 1.233 V | 1.293 V | 1.355 V | 1.405 V |
 | Efficiency | 25 % (40 % stretch at tt) | 41.3 % | 38.1 % | 35.9 % | 39.1 % |
@@ -140,6 +144,11 @@ model bench's stage runs (0.961 to 0.965 over the four corners); an ideal pump h
 | `make results` | writes `doc/results.rst` from the last whole run and `make schematic` |
 | `make warm-start` | reruns the regulation bench for 8 us at the four corners and writes the warm start `benches/warm_start.spice` from it (outside CI, after a change to the circuit) |
 
+Drive `vref` with 0.75 V from a low impedance: every figure holds for the 100 Ohm source that
+every bench uses. The comparator's input kicks the pin at each decision, so the trip point and the
+output move with the source impedance, and a source of 10 kOhm with no capacitor at the pin leaves
+the output below its band.
+
 CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and calls
 `make check`.
 
@@ -182,9 +191,11 @@ needed.
 Everything that is not met yet is listed, with its reason, in `signoff/pending`, which CI
 prints first. Start-up at slow takes 10.01 us against the specification's 6 us, because the input
 switch works in weak inversion at ss, 1.08 V and -40 C. The terminal-pair rows at `cold_high`
-(start-up and regulation) and at fast (start-up) are open, as is the stage's own budget for the
-forward bias of `z` into its well at `cold_high` and at one crossing (ss with fast passives).
-All of these come from a gate drive that is a fixed share of the supply (design review, case 20),
+(start-up and regulation) and at fast (start-up) are open, and start-up and the open loop
+started from zero pass 1.5 V at the conditions named in the first paragraph, which the start-up
+bench (four corners only) and the open-loop bench (started near its settled levels) do not show.
+The stage's own budget for the forward bias of `z` into its well is open at `cold_high` and at
+one crossing (ss with fast passives). All of these come from a gate drive that is a fixed share of the supply (design review, case 20),
 whose change is still open. The stage's pair and parasitic rows are met on the extracted stage
 but count as schematic while the clock generator that drives the stage bench is not drawn. The
 whole `.ci/run` is over CI's two-core budget on this machine (CI time, above).
