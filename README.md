@@ -10,7 +10,7 @@ start-up at the tt and slow corners. Start-up passes 1.5 V at fast and cold_high
 devices, at ss with 1.32 V and 105 C and at ss with 1.2 V and -40 C; the start-up bench runs at
 the four corners only. Started from zero with `reg` low, the open loop passes 1.5 V as start-up
 does, at slow and cold_high, at ss with 1.32 V and 105 C and at ff with 1.32 V and -40 C.
-Regulation at cold_high passes it too (1.514 V). All of these stand in `signoff/pending`.
+Regulation at cold_high passes it too (1.514 V in the same run). All of these stand in `signoff/pending`.
 
 The pump has three two-branch stages of PMOS switches on cap_cmim flying capacitors. In each
 branch a small auxiliary PMOS and an auxiliary capacitor turn a charge-transfer PMOS off
